@@ -1,0 +1,66 @@
+#------------------------------------------------------------------------------
+# Makefile  Build, main job and tests of the notch filter IP
+#------------------------------------------------------------------------------
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+
+RTL      := rtl/notch_cal.sv
+COSIM    := benches/notch_cal_cosim.sv
+VVP      := build/rtl/notch_cal.vvp
+VLSO     := build/rtl/notch_cal_cosim.so
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl sim test pytest signoff pending clean
+
+all: rtl
+
+#------------------------------------------------------------------------------
+# Build
+#------------------------------------------------------------------------------
+rtl: $(VVP) $(VLSO)
+
+# Icarus image, for decks with a single transient
+$(VVP): $(RTL) $(COSIM)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s notch_cal_cosim -o $@ $(COSIM) $(RTL)
+
+# Verilator library, for decks that run AC after the transient: an Icarus
+# instance can't start again within one ngspice process.
+# vlnggen names its output after the first argument ending in .v, so with .sv
+# sources it writes a file called ".so", which is renamed here.
+$(VLSO): $(RTL) $(COSIM)
+	mkdir -p $(@D)
+	rm -rf $(@D)/_obj_dir $(@D)/.so
+	cd $(@D) && ngspice vlnggen -- --top-module notch_cal_cosim $(abspath $(COSIM) $(RTL)) > vlnggen.log 2>&1
+	mv $(@D)/.so $@
+	rm -rf $(@D)/_obj_dir
+
+#------------------------------------------------------------------------------
+# Main job: power up, calibrate and measure at one corner
+#------------------------------------------------------------------------------
+sim: rtl
+	$(SIGNOFF) sim signoff/notch.toml notch --corner $(CORNER)
+
+#------------------------------------------------------------------------------
+# Tests
+#------------------------------------------------------------------------------
+test: rtl pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+notch bench: power-up, calibration, then AC at the code found and at the mid code
+*------------------------------------------------------------------------------
+* notch.sp  Calibrated notch frequency, depth and passband gains
+*------------------------------------------------------------------------------
+.include benches/harness.spice
+.csparam supply={vdd}
+.csparam t_stop={trelease+62/fclk}
+.csparam t_clock={1/fclk}
+
+* AC-only differential source at vcm
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+
+.control
+save rst_n done c5 c4 c3 c2 c1 c0 outp outn inp inn
+tran 0.5n $&t_stop 0 2n
+
+*------------------------------------------------------------------------------
+* Calibration result
+*------------------------------------------------------------------------------
+let half = supply / 2
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+let cal_cycles = floor((t_done - t_release) / t_clock + 0.5)
+echo "cal_cycles = $&cal_cycles"
+
+let last = length(time) - 1
+let b5 = c5[last] gt half
+let b4 = c4[last] gt half
+let b3 = c3[last] gt half
+let b2 = c2[last] gt half
+let b1 = c1[last] gt half
+let b0 = c0[last] gt half
+let code_found = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
+echo "code_found = $&code_found"
+
+*------------------------------------------------------------------------------
+* AC at the code found, then at the mid code
+*------------------------------------------------------------------------------
+* alter keeps the parsed circuit, so every mismatch draw of the transient stays.
+let v5 = supply * b5
+let v4 = supply * b4
+let v3 = supply * b3
+let v2 = supply * b2
+let v1 = supply * b1
+let v0 = supply * b0
+alter vh5 dc = $&v5
+alter vh4 dc = $&v4
+alter vh3 dc = $&v3
+alter vh2 dc = $&v2
+alter vh1 dc = $&v1
+alter vh0 dc = $&v0
+alter vhrst dc = $&supply
+ac dec 400 100k 100Meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let h_real = real(h)
+let h_imag = imag(h)
+wrdata ac_found.txt h_real h_imag
+
+alter vh5 dc = $&supply
+alter vh4 dc = 0
+alter vh3 dc = 0
+alter vh2 dc = 0
+alter vh1 dc = 0
+alter vh0 dc = 0
+ac dec 400 100k 100Meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let h_real = real(h)
+let h_imag = imag(h)
+wrdata ac_mid.txt h_real h_imag
+.endc
+.end

@@ -1,0 +1,126 @@
+replica block bench: one calibration bit by hand at codes 16, 24 and 32
+*------------------------------------------------------------------------------
+* replica.sp  One calibration bit of the replica at fixed codes
+*------------------------------------------------------------------------------
+.include spice/bias.spice
+.include spice/ota.spice
+.include spice/cmfb1.spice
+.include spice/gm1.spice
+.include spice/dbuf.spice
+.include spice/cap_array.spice
+.include spice/replica_sw.spice
+.include spice/replica.spice
+.include spice/refgen.spice
+.include spice/strongarm.spice
+
+* supply, reference current and codes
+vdd  vdd  0 {vdd}
+iref vdd  iref 10u
+vhi  hi   0 {vdd}
+vlo  lo   0 0
+xbias vdd 0 iref vcm vbn vbnc vbp vbpc bias
+
+* Controller outputs as registered edges, 20 MHz, one bit every four cycles.
+* Edges e1, e2, e3 of the second bit fall at 655, 705 and 755 ns.
+vrst  rep_rst 0 pulse({vdd} 0 455n 100p 100p 149.9n 200n)
+vinen inen    0 pulse(0 {vdd} 455n 100p 100p 99.9n 200n)
+vchop chop    0 pulse(0 {vdd} 505n 100p 100p 99.9n 200n)
+vstb  strobe  0 pulse(0 {vdd} 555n 100p 100p 49.9n 200n)
+
+* code 16
+xref16 vdd 0 vthp16 vinp16 vinn16 vthn16 refgen
+xrep16 vdd 0 lo lo lo lo hi lo rep_rst chop inen vthp16 vinp16 vinn16 vthn16
++ p16 n16 vcm vbn vbnc vbp vbpc replica
+xds16  vdd 0 strobe stb16 dbuf
+xcmp16 vdd 0 p16 n16 stb16 q16 strongarm
+cw16p p16 0 20f
+cw16n n16 0 20f
+
+* code 24
+xref24 vdd 0 vthp24 vinp24 vinn24 vthn24 refgen
+xrep24 vdd 0 lo lo lo hi hi lo rep_rst chop inen vthp24 vinp24 vinn24 vthn24
++ p24 n24 vcm vbn vbnc vbp vbpc replica
+xds24  vdd 0 strobe stb24 dbuf
+xcmp24 vdd 0 p24 n24 stb24 q24 strongarm
+cw24p p24 0 20f
+cw24n n24 0 20f
+
+* code 32
+xref32 vdd 0 vthp32 vinp32 vinn32 vthn32 refgen
+xrep32 vdd 0 lo lo lo lo lo hi rep_rst chop inen vthp32 vinp32 vinn32 vthn32
++ p32 n32 vcm vbn vbnc vbp vbpc replica
+xds32  vdd 0 strobe stb32 dbuf
+xcmp32 vdd 0 p32 n32 stb32 q32 strongarm
+cw32p p32 0 20f
+cw32n n32 0 20f
+
+.save v(p16) v(n16) v(p24) v(n24) v(p32) v(n32) v(q16) v(q24) v(q32)
++ v(xcmp16.ck) v(xcmp24.ck) v(xcmp32.ck) v(vdd)
+
+.control
+tran 50p 800n
+
+* second bit: window from e1 = 655 ns to the strobe at e3 = 755 ns, read when
+* the comparator clock rises inside the comparator
+let d = v(p16)-v(n16)
+meas tran tck    when v(xcmp16.ck)=0.9 rise=1 td=755n
+meas tran dstart find d at=654.9n
+meas tran dstb   find d at=$&tck
+meas tran qv     find v(q16) at=775n
+meas tran vsup   find v(vdd) at=775n
+let r16 = (dstb-dstart)*1e3
+let dmv = dstb*1e3
+let tcmp = (tck-755.05n)*1e9
+let qbit = qv/vsup
+let s16 = -dstart*1e3
+echo "ramp_mv_code16 = $&r16"
+echo "dstrobe_mv_code16 = $&dmv"
+echo "tsample_ns_code16 = $&tcmp"
+echo "cmp_code16 = $&qbit"
+
+let d = v(p24)-v(n24)
+meas tran tck    when v(xcmp24.ck)=0.9 rise=1 td=755n
+meas tran dstart find d at=654.9n
+meas tran dstb   find d at=$&tck
+meas tran qv     find v(q24) at=775n
+meas tran vsup   find v(vdd) at=775n
+let r24 = (dstb-dstart)*1e3
+let dmv = dstb*1e3
+let tcmp = (tck-755.05n)*1e9
+let qbit = qv/vsup
+let s24 = -dstart*1e3
+echo "ramp_mv_code24 = $&r24"
+echo "dstrobe_mv_code24 = $&dmv"
+echo "tsample_ns_code24 = $&tcmp"
+echo "cmp_code24 = $&qbit"
+
+let d = v(p32)-v(n32)
+meas tran tck    when v(xcmp32.ck)=0.9 rise=1 td=755n
+meas tran dstart find d at=654.9n
+meas tran dstb   find d at=$&tck
+meas tran qv     find v(q32) at=775n
+meas tran vsup   find v(vdd) at=775n
+let r32 = (dstb-dstart)*1e3
+let dmv = dstb*1e3
+let tcmp = (tck-755.05n)*1e9
+let qbit = qv/vsup
+let s32 = -dstart*1e3
+echo "ramp_mv_code32 = $&r32"
+echo "dstrobe_mv_code32 = $&dmv"
+echo "tsample_ns_code32 = $&tcmp"
+echo "cmp_code32 = $&qbit"
+
+* crossing: ramp goes as 1/C and C is linear in the code
+let y16 = 1/r16
+let y24 = 1/r24
+let y32 = 1/r32
+let yth = 1/s24
+if yth < y24
+  let cross = 16 + 8*(yth-y16)/(y24-y16)
+else
+  let cross = 24 + 8*(yth-y24)/(y32-y24)
+end
+echo "vth_mv = $&s24"
+echo "code_cross = $&cross"
+.endc
+.end

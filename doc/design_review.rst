@@ -1,0 +1,78 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  Review findings against the plan and their covers
+   ---------------------------------------------------------------------------
+
+=========================================
+Design review of the self-tuning notch IP
+=========================================
+
+1. Findings
+===========
+
+The plan was reviewed by hand calculation before any design work, and again after a second
+reading of the plan. Each finding below was worked as a concrete failing case. The table gives
+the case, its severity, the fix that was made and the test or run that covers it. A cover that
+belongs to a later stage is marked as such, and until then the item stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - An unchopped replica with a 4 mV input offset (1.62 V, 1 % load mismatch) moves the
+       notch by about 4 % sigma, so a third of the mismatch runs fail.
+     - High
+     - The replica is chopped at the middle edge of a two-period window, with Vth/Vin = 44/7.
+     - Rows fnotch_mm and depth_mm (40 runs at 1.62 V); replica block bench with a planted
+       offset
+   * - DR-2
+     - The three CMFB loops on node 3 measured one at a time never cross 0 dB, while their sum
+       crosses with 22 to 42 degrees.
+     - High
+     - Every cmc of a node is broken together with one injected signal, and each CMFB is
+       compensated for its node's summed gain.
+     - cmfb bench, row cmfb_pm at slow; the same bench at tt and fast as information
+   * - DR-3
+     - A SAR that keeps a bit when C is too small truncates, so the notch lands up to 1.4 %
+       high.
+     - Medium
+     - The core arrays carry half a unit more fixed capacitance than the replica's, which turns
+       truncation into rounding.
+     - notch bench code and fnotch at each corner; a sweep of gm/C over the range with the
+       model (stage 3)
+   * - DR-4
+     - At 95.5 mV DC the replica reads a compressed Gm, so the notch lands 2 % high.
+     - Medium
+     - The two-period window halves Vin to 48 mV, and the unit is held to -56 dBc at 75 mV peak.
+     - ota_gm block bench (row gm_compression, 0.2 %); row hd3
+   * - DR-5
+     - The comparator input pair loads the replica node with about 80 fF that no core node
+       carries, so the core ends 1.5 to 2.5 % light.
+     - Medium
+     - Each core node carries a copy of the comparator input pair in its reset state, and the
+       replica load is trimmed to the core nodes.
+     - nodecap block bench (row node_match, 10 fF); fnotch rows
+   * - DR-6
+     - Two cycles a bit leave no time to register the decision before the next reset.
+     - High
+     - Four cycles a bit, with reset raised only after the decision is registered and the
+       replica input returned to zero at the strobe.
+     - notch bench cal_cycles and fnotch; the cycle-by-cycle logic bench comes with the model
+       (stage 3)
+   * - DR-7
+     - A calibration taken before the CMFBs settle resolves the MSB wrongly at fast.
+     - High
+     - The notch and hd3 benches start from a 1 us supply ramp from 0 V with the clock running,
+       and the controller waits 32 cycles.
+     - fnotch, depth and cal_cycles rows from power-up at every corner; row startup
+   * - DR-8
+     - The top of the tuning range lay 4 % above the fast corner.
+     - Medium
+     - The range is 0.65 to 1.5 times nominal gm/C.
+     - f_precal at each corner; crossing runs before the corners are closed (stage 2)

@@ -1,0 +1,63 @@
+*------------------------------------------------------------------------------
+* bias.spice  Bias bus and common-mode reference
+*------------------------------------------------------------------------------
+.subckt bias vdd vss iref vcm vbn vbnc vbp vbpc
+
+* reference diode
+* 10 uA at the density of the transconductor tail and input pair; the input
+* replica holds the tail drain where the transconductor tails sit
+xreftail  refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
+xrefin    iref    vcm    refsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+* Only gates hang on vbn, so this short link carries no current. It lets the
+* reference pin and the bias line keep their own names.
+xlink     iref    vbn    vss  sky130_fd_pr__res_high_po w=1.41 l=1
+
+* load gate
+* One transconductor half at 10 uA with its load diode-connected through the
+* cascode, so the fixed loads carry 80 % of the tail current at every corner.
+xreptail  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
+xrepin    repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+xrepcas   vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xreptop   vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
+* half the width of a 20 uA load for the whole 10 uA
+xrepload  repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.5   nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+
+* p cascode gate
+* 10 uA, 12 times the cascode density, leaves about 0.2 V across the loads
+xpcsink   vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
+xpcdiode  vbpc    vbpc   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.75  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* n cascode gate
+* The narrow diode sits on an input replica whose gate is at vcm, so the
+* input pair keeps about 0.2 V of drain-source voltage as vcm and Vt move.
+* 20 uA shared by the replica and the diode
+xncsink   ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=8  ad=2.552  as=3.19   pd=19.92  ps=24.9
+xncin     vdd     vcm    ncsrc   vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+* 10 uA at about 20 times the cascode density
+xncdiode  vbnc    vbnc   ncsrc   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.65  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* Fed from the vbpc diode and not from vbp, because vbp needs vbnc and the
+* loop would hold both lines off after power-up.
+xncload   vbnc    vbpc   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.75  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* common-mode divider
+* 200 kohm a side; the split capacitors hold vcm at vdd/2 while the supply ramps
+xdivt1    vdd     divt1  vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivt2    divt1   divt2  vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivt3    divt2   divt3  vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivt4    divt3   vcm    vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivb1    vcm     divb1  vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivb2    divb1   divb2  vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivb3    divb2   divb3  vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdivb4    divb3   vss    vss  sky130_fd_pr__res_high_po w=0.69 l=105
+xdect     vdd     vcm    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xdecb     vcm     vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* bias line decoupling
+* The cascode and load gates couple every node's common mode into these lines,
+* and the coupling closes a second path around each common-mode loop.
+xdecn     vbn     vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecnc    vbnc    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecp     vdd     vbp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecpc    vdd     vbpc   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends bias

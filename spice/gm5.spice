@@ -1,0 +1,13 @@
+*------------------------------------------------------------------------------
+* gm5.spice  Transconductor of 5 units with its common-mode loop
+*------------------------------------------------------------------------------
+.subckt gm5 vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc
+
+xunit1  vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc ota
+xunit2  vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc ota
+xunit3  vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc ota
+xunit4  vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc ota
+xunit5  vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc ota
+xcmfb   vdd vss outp outn vcm cmc vbn vbnc vbp vbpc cmfb
+
+.ends gm5

@@ -1,0 +1,27 @@
+*------------------------------------------------------------------------------
+* replica.spice  Replica integrator for the array calibration
+*------------------------------------------------------------------------------
+* nfix sets the fixed part of both replica arrays. It is trimmed so that the
+* replica node matches a core node, less the half unit that the core carries.
+.subckt replica vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
++ outp outn vcm vbn vbnc vbp vbpc nfix=38.8
+
+* control drivers
+xdrst  vdd vss rep_rst rst    dbuf
+xdchop vdd vss chop    chopd  dbuf
+xden   vdd vss inen    inend  dbuf
+
+* switches
+xsw vdd vss rst chopd inend vthp vinp vinn vthn vcm gin_p gin_n gout_p gout_n
++ outp outn replica_sw
+
+* integrator
+xgm vdd vss gin_p gin_n gout_p gout_n vcm vbn vbnc vbp vbpc gm1
+xcp outp vss b0 b1 b2 b3 b4 b5 cap_array nfix={nfix}
+xcn outn vss b0 b1 b2 b3 b4 b5 cap_array nfix={nfix}
+
+* A core node also carries the input of the next gm unit. A live unit stands
+* in for it, so the gate capacitance tracks the core over bias and corners.
+xdummy vdd vss outp outn dummy_out dummy_out vcm vbn vbnc vbp vbpc gm1
+
+.ends replica
