@@ -4,7 +4,7 @@ hd3 bench: power-up and calibration, then a 1 MHz sine of 150 mVppd and a cohere
 *------------------------------------------------------------------------------
 .include benches/harness.spice
 .param tsine=4.2u
-.csparam t_record={tsine+2u}
+.csparam t_record={tsine+1.9u}
 .csparam t_stop={tsine+6u}
 
 * 75 mV peak differential, one leg each way, from the time calibration has finished

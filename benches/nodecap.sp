@@ -63,7 +63,7 @@ alter cs2n c = 1
 alter @i1p[acmag] = 1
 alter @i1n[acmag] = -1
 ac lin 1 10Meg 10Meg
-let c1 = imag(2 / (v(xdut.xfilter.n1p) - v(xdut.xfilter.n1n)))[0] / w
+let c1 = imag(2 / (v(xdut.xfilter.n1p) - v(xdut.xfilter.n1n))) / w
 set c1_value = $&c1
 
 * node 2, node 1 shorted
@@ -76,7 +76,7 @@ alter @i1n[acmag] = 0
 alter @i2p[acmag] = 1
 alter @i2n[acmag] = -1
 ac lin 1 10Meg 10Meg
-let c2 = imag(2 / (v(xdut.xfilter.n2p) - v(xdut.xfilter.n2n)))[0] / w
+let c2 = imag(2 / (v(xdut.xfilter.n2p) - v(xdut.xfilter.n2n))) / w
 set c2_value = $&c2
 
 * replica node
@@ -85,7 +85,7 @@ alter @i2n[acmag] = 0
 alter @irp[acmag] = 1
 alter @irn[acmag] = -1
 ac lin 1 10Meg 10Meg
-let crep = imag(2 / (v(xdut.repp) - v(xdut.repn)))[0] / w
+let crep = imag(2 / (v(xdut.repp) - v(xdut.repn))) / w
 set crep_value = $&crep
 
 * node 1 one unit up, for the unit step
@@ -99,7 +99,7 @@ alter @irn[acmag] = 0
 alter @i1p[acmag] = 1
 alter @i1n[acmag] = -1
 ac lin 1 10Meg 10Meg
-let c1_up = imag(2 / (v(xdut.xfilter.n1p) - v(xdut.xfilter.n1n)))[0] / w
+let c1_up = imag(2 / (v(xdut.xfilter.n1p) - v(xdut.xfilter.n1n))) / w
 
 * The core carries half a unit more than the replica by design.
 let c1 = $c1_value

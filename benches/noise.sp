@@ -39,10 +39,14 @@ xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe
 .control
 ac lin 1 1Meg 1Meg
 let gain = mag(v(outp)-v(outn))
-let g1 = gain[0]
+let g1 = gain
+set passband = $&g1
 noise v(outp,outn) vsp dec 40 1Meg 50Meg
 setplot noise2
-let vn = sqrt(onoise_total) / g1
+* Output noise (V rms) over the passband gain: referred through the notch itself, the
+* input noise would grow without bound at 10 MHz.
+let g1 = $passband
+let vn = onoise_total / g1
 let vn_uv = vn * 1e6
 echo "vn_in_uvrms = $&vn_uv"
 echo "gain_1m_noise = $&g1"

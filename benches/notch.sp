@@ -68,5 +68,30 @@ let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)
 wrdata ac_mid.txt h_real h_imag
+
+*------------------------------------------------------------------------------
+* AC at the code found, at both ends of the temperature range
+*------------------------------------------------------------------------------
+* The code is frozen after start-up, so these show the drift that a change of
+* die temperature after calibration leaves.
+alter vh5 dc = $&v5
+alter vh4 dc = $&v4
+alter vh3 dc = $&v3
+alter vh2 dc = $&v2
+alter vh1 dc = $&v1
+alter vh0 dc = $&v0
+option temp = -40
+ac dec 400 100k 100Meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let h_real = real(h)
+let h_imag = imag(h)
+wrdata ac_cold.txt h_real h_imag
+
+option temp = 85
+ac dec 400 100k 100Meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let h_real = real(h)
+let h_imag = imag(h)
+wrdata ac_hot.txt h_real h_imag
 .endc
 .end

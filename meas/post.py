@@ -25,6 +25,10 @@ def notch(folder):
     figures = notch_figures(*read_complex(folder / "ac_found.txt"))
     precal = notch_figures(*read_complex(folder / "ac_mid.txt"))
     figures["f_precal_mhz"] = precal["fnotch_mhz"]
+    for end in ("cold", "hot"):
+        drifted = notch_figures(*read_complex(folder / f"ac_{end}.txt"))
+        figures[f"fnotch_{end}_mhz"] = drifted["fnotch_mhz"]
+        figures[f"rej_10m_{end}_db"] = drifted["rej_10m_db"]
     return figures
 
 

@@ -8,6 +8,10 @@
 * replica holds the tail drain where the transconductor tails sit
 xreftail  refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
 xrefin    iref    vcm    refsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+* While vcm is still low the replica cannot pass the reference current, and the
+* pin would charge far above the supply. This long diode takes the current
+* then, and passes about 1 nA once vcm is up.
+xrefclmp  iref    iref   refsrc  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4     nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * Only gates hang on vbn, so this short link carries no current. It lets the
 * reference pin and the bias line keep their own names.
 xlink     iref    vbn    vss  sky130_fd_pr__res_high_po w=1.41 l=1
@@ -23,7 +27,7 @@ xreptop   vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75 
 xrepload  repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.5   nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
 
 * p cascode gate
-* 10 uA, 12 times the cascode density, leaves about 0.2 V across the loads
+* 10 uA, 12 times the cascode density, leaves about 0.3 V across the loads
 xpcsink   vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
 xpcdiode  vbpc    vbpc   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.75  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
@@ -33,10 +37,11 @@ xpcdiode  vbpc    vbpc   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.75 
 * 20 uA shared by the replica and the diode
 xncsink   ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=8  ad=2.552  as=3.19   pd=19.92  ps=24.9
 xncin     vdd     vcm    ncsrc   vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
-* 10 uA at about 20 times the cascode density
+* 10 uA at about 25 times the cascode density
 xncdiode  vbnc    vbnc   ncsrc   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.65  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * Fed from the vbpc diode and not from vbp, because vbp needs vbnc and the
-* loop would hold both lines off after power-up.
+* loop would hold both lines off after power-up. It runs at the edge of
+* saturation, which is harmless since its current only sets the diode voltage.
 xncload   vbnc    vbpc   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.75  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * common-mode divider
@@ -51,13 +56,5 @@ xdivb3    divb2   divb3  vss  sky130_fd_pr__res_high_po w=0.69 l=105
 xdivb4    divb3   vss    vss  sky130_fd_pr__res_high_po w=0.69 l=105
 xdect     vdd     vcm    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xdecb     vcm     vss    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* bias line decoupling
-* The cascode and load gates couple every node's common mode into these lines,
-* and the coupling closes a second path around each common-mode loop.
-xdecn     vbn     vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecnc    vbnc    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecp     vdd     vbp    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecpc    vdd     vbpc   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends bias

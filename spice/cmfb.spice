@@ -29,9 +29,9 @@ xdiode   diode   cmc    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   
 xdiodec  cmc     vbpc   diode   vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.75  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * sense load
-* One diode finger holds the sense drains at the level of cmc, so drain-induced
-* barrier lowering in the pairs cancels instead of offsetting the common mode.
-xsload   sensed  sense  vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
-xsloadc  sense   vbpc   sensed  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.75  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+* A low-Vt diode holds the sense drains a few hundred mV above cmc instead of at
+* vdd, so drain-induced barrier lowering in the pairs leaves only a few mV of
+* common-mode offset, and the sense devices stay saturated at 250 mV of swing.
+xsload   sense   sense  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 .ends cmfb

@@ -4,7 +4,8 @@
 .subckt ota vdd vss inp inn outp outn cmc vbn vbnc vbp vbpc
 
 * tail sources, one a side
-* 25 uA each, ten 2.2 um fingers like every vbn mirror, vdsat near 0.1 V for headroom at slow
+* 25 uA each, ten 2.2 um fingers like every vbn mirror, vdsat near 0.1 V for
+* headroom at slow; a longer tail adds lead at slow through its drain capacitance
 xtailp  tailp  vbn   vss    vss  sky130_fd_pr__nfet_01v8     w=22   l=0.75  nf=10 ad=3.19  as=3.828 pd=24.9   ps=29.88
 xtailn  tailn  vbn   vss    vss  sky130_fd_pr__nfet_01v8     w=22   l=0.75  nf=10 ad=3.19  as=3.828 pd=24.9   ps=29.88
 
@@ -14,14 +15,14 @@ xinp    casn   inp   tailp  vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5   nf=2
 xinn    casp   inn   tailn  vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5   nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16
 
 * degeneration
-* about 10 kohm, sets Gm to 63 uS with 2/gm of the pair
-xdeg    tailp  tailn vss         sky130_fd_pr__res_high_po   w=1.41 l=42.3
-* About 5 fF across the resistor adds 0.15 degree of lead at 10 MHz, which
-* centres the lag of the input pair between slow (lead) and fast (lag).
-xlead   tailp  tailn             sky130_fd_pr__cap_mim_m3_1  w=1.6  l=1.6
+* about 10 kohm, sets Gm to 63 uS with 2/gm of the pair. Two long halves in
+* parallel match better between units, and their capacitance to the substrate
+* gives the lead that centres the phase of Gm between slow and fast.
+xdega   tailp  tailn vss         sky130_fd_pr__res_high_po   w=1.41 l=85.6
+xdegb   tailp  tailn vss         sky130_fd_pr__res_high_po   w=1.41 l=85.6
 
 * cascodes
-* short channel keeps the pole at casn and casp near 2 GHz
+* short channel keeps casn and casp light, the next source of lag after the input pair
 xcasn   outn   vbnc  casn   vss  sky130_fd_pr__nfet_01v8     w=10   l=0.25  nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
 xcasp   outp   vbnc  casp   vss  sky130_fd_pr__nfet_01v8     w=10   l=0.25  nf=2  ad=1.45  as=2.9   pd=10.58  ps=21.16
 * low Vt for the output headroom at slow, L for the output resistance

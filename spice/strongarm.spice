@@ -3,17 +3,17 @@
 *------------------------------------------------------------------------------
 .subckt strongarm vdd vss inp inn clk q
 
-* Four extra stages, two of them long, hold the evaluation back until the
-* replica input window has closed, about 1 ns after the strobe edge at tt.
+* Four long stages hold the evaluation back until the replica has cut its
+* array off, about 1.2 ns after the strobe edge at tt.
 * clock delay
 xdl1n d1   clk vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdl1p d1   clk vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
 xdl2n d2   d1  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdl2p d2   d1  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
-xdl3n d3   d2  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdl3p d3   d2  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xdl4n d4   d3  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdl4p d4   d3  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xdl3n d3   d2  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdl3p d3   d2  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
+xdl4n d4   d3  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdl4p d4   d3  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * clock buffer
 xck1n ckb  d4  vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -164,12 +164,17 @@ def test_post_notch_prints_every_figure(tmp_path, monkeypatch, capsys):
     frequency = sweep()
     write_complex(tmp_path / "ac_found.txt", frequency, biquad(frequency, 10.1e6, 0.6, 60.0))
     write_complex(tmp_path / "ac_mid.txt", frequency, biquad(frequency, 11.3e6, 0.6, 60.0))
+    write_complex(tmp_path / "ac_cold.txt", frequency, biquad(frequency, 10.6e6, 0.6, 60.0))
+    write_complex(tmp_path / "ac_hot.txt", frequency, biquad(frequency, 9.3e6, 0.6, 60.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "notch"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["fnotch_mhz"]) == pytest.approx(10.1, rel=1e-3)
     assert float(printed["f_precal_mhz"]) == pytest.approx(11.3, rel=1e-3)
-    assert set(printed) == {"fnotch_mhz", "depth_db", "gain_1m_db", "gain_50m_db", "rej_10m_db", "f_precal_mhz"}
+    assert float(printed["fnotch_cold_mhz"]) == pytest.approx(10.6, rel=1e-3)
+    assert float(printed["fnotch_hot_mhz"]) == pytest.approx(9.3, rel=1e-3)
+    assert set(printed) == {"fnotch_mhz", "depth_db", "gain_1m_db", "gain_50m_db", "rej_10m_db", "f_precal_mhz",
+                            "fnotch_cold_mhz", "fnotch_hot_mhz", "rej_10m_cold_db", "rej_10m_hot_db"}
 
 
 def test_post_fails_on_a_missing_sweep(tmp_path, monkeypatch):
