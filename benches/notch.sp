@@ -38,26 +38,37 @@ echo "code_found = $&code_found"
 * AC at the code found, then at the mid code
 *------------------------------------------------------------------------------
 * alter keeps the parsed circuit, so every mismatch draw of the transient stays.
+* Each analysis starts a new plot, so the levels are carried in variables.
+set supply_v = $&supply
 let v5 = supply * b5
+set hold5 = $&v5
 let v4 = supply * b4
+set hold4 = $&v4
 let v3 = supply * b3
+set hold3 = $&v3
 let v2 = supply * b2
+set hold2 = $&v2
 let v1 = supply * b1
+set hold1 = $&v1
 let v0 = supply * b0
-alter vh5 dc = $&v5
-alter vh4 dc = $&v4
-alter vh3 dc = $&v3
-alter vh2 dc = $&v2
-alter vh1 dc = $&v1
-alter vh0 dc = $&v0
-alter vhrst dc = $&supply
+set hold0 = $&v0
+alter vh5 dc = $hold5
+alter vh4 dc = $hold4
+alter vh3 dc = $hold3
+alter vh2 dc = $hold2
+alter vh1 dc = $hold1
+alter vh0 dc = $hold0
+alter vhrst dc = $supply_v
+* Where the operating point falls back to a pseudo-transient, it follows each
+* source's waveform, so the supply ramp is replaced by a steady level.
+alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
 ac dec 400 100k 100Meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)
 wrdata ac_found.txt h_real h_imag
 
-alter vh5 dc = $&supply
+alter vh5 dc = $supply_v
 alter vh4 dc = 0
 alter vh3 dc = 0
 alter vh2 dc = 0
@@ -74,20 +85,20 @@ wrdata ac_mid.txt h_real h_imag
 *------------------------------------------------------------------------------
 * The code is frozen after start-up, so these show the drift that a change of
 * die temperature after calibration leaves.
-alter vh5 dc = $&v5
-alter vh4 dc = $&v4
-alter vh3 dc = $&v3
-alter vh2 dc = $&v2
-alter vh1 dc = $&v1
-alter vh0 dc = $&v0
-option temp = -40
+alter vh5 dc = $hold5
+alter vh4 dc = $hold4
+alter vh3 dc = $hold3
+alter vh2 dc = $hold2
+alter vh1 dc = $hold1
+alter vh0 dc = $hold0
+option temp=-40
 ac dec 400 100k 100Meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)
 wrdata ac_cold.txt h_real h_imag
 
-option temp = 85
+option temp=85
 ac dec 400 100k 100Meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)

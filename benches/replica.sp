@@ -54,18 +54,44 @@ xcmp32 vdd 0 p32 n32 stb32 q32 strongarm
 cw32p p32 0 20f
 cw32n n32 0 20f
 
+* code 24 with a deliberate 5 mV gm input offset, in a testbench copy of the
+* replica level, to show that the chopped window cancels it
+.subckt replica_offset vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
++ outp outn vcm vbn vbnc vbp vbpc nfix=38.8
+xdrst  vdd vss rep_rst rst    dbuf
+xdchop vdd vss chop    chopd  dbuf
+xden   vdd vss inen    inend  dbuf
+xsw vdd vss rst chopd inend vthp vinp vinn vthn vcm gin_p gin_n gout_p gout_n
++ outp outn replica_sw
+vos gin_p gin_os dc 5m
+xgm vdd vss gin_os gin_n gout_p gout_n vcm vbn vbnc vbp vbpc gm1
+xcp outp vss b0 b1 b2 b3 b4 b5 cap_array nfix={nfix}
+xcn outn vss b0 b1 b2 b3 b4 b5 cap_array nfix={nfix}
+xdummy vdd vss outp outn dummy_out dummy_out vcm vbn vbnc vbp vbpc gm1
+.ends replica_offset
+
+xrefos vdd 0 vthpos vinpos vinnos vthnos refgen
+xrepos vdd 0 lo lo lo hi hi lo rep_rst chop inen vthpos vinpos vinnos vthnos
++ pos nos vcm vbn vbnc vbp vbpc replica_offset
+xdsos  vdd 0 strobe stbos dbuf
+xcmpos vdd 0 pos nos stbos qos strongarm
+cwosp pos 0 20f
+cwosn nos 0 20f
+
 .save v(p16) v(n16) v(p24) v(n24) v(p32) v(n32) v(q16) v(q24) v(q32)
-+ v(xcmp16.ck) v(xcmp24.ck) v(xcmp32.ck) v(vdd)
++ v(xcmp16.ck) v(xcmp24.ck) v(xcmp32.ck) v(vdd) v(pos) v(nos) v(qos) v(xcmpos.ck)
 
 .control
 tran 50p 800n
 
-* second bit: window from e1 = 655 ns to the strobe at e3 = 755 ns, read when
-* the comparator clock rises inside the comparator
+* Second bit: window from e1 = 655 ns to the strobe at e3 = 755 ns. The ramp is
+* read 0.2 ns before the comparator clock rises, after the array is cut off and
+* before the comparator kicks it.
 let d = v(p16)-v(n16)
 meas tran tck    when v(xcmp16.ck)=0.9 rise=1 td=755n
 meas tran dstart find d at=654.9n
-meas tran dstb   find d at=$&tck
+let tread = tck-0.2n
+meas tran dstb   find d at=$&tread
 meas tran qv     find v(q16) at=775n
 meas tran vsup   find v(vdd) at=775n
 let r16 = (dstb-dstart)*1e3
@@ -81,11 +107,13 @@ echo "cmp_code16 = $&qbit"
 let d = v(p24)-v(n24)
 meas tran tck    when v(xcmp24.ck)=0.9 rise=1 td=755n
 meas tran dstart find d at=654.9n
-meas tran dstb   find d at=$&tck
+let tread = tck-0.2n
+meas tran dstb   find d at=$&tread
 meas tran qv     find v(q24) at=775n
 meas tran vsup   find v(vdd) at=775n
 let r24 = (dstb-dstart)*1e3
 let dmv = dstb*1e3
+let d24 = dmv
 let tcmp = (tck-755.05n)*1e9
 let qbit = qv/vsup
 let s24 = -dstart*1e3
@@ -97,7 +125,8 @@ echo "cmp_code24 = $&qbit"
 let d = v(p32)-v(n32)
 meas tran tck    when v(xcmp32.ck)=0.9 rise=1 td=755n
 meas tran dstart find d at=654.9n
-meas tran dstb   find d at=$&tck
+let tread = tck-0.2n
+meas tran dstb   find d at=$&tread
 meas tran qv     find v(q32) at=775n
 meas tran vsup   find v(vdd) at=775n
 let r32 = (dstb-dstart)*1e3
@@ -109,6 +138,20 @@ echo "ramp_mv_code32 = $&r32"
 echo "dstrobe_mv_code32 = $&dmv"
 echo "tsample_ns_code32 = $&tcmp"
 echo "cmp_code32 = $&qbit"
+
+let d = v(pos)-v(nos)
+meas tran tck    when v(xcmpos.ck)=0.9 rise=1 td=755n
+meas tran dstart find d at=654.9n
+let tread = tck-0.2n
+meas tran dstb   find d at=$&tread
+let ros = (dstb-dstart)*1e3
+let dos = (ros/r24-1)*100
+let shiftos = -dstart*1e3-s24
+let ddos = (dstb*1e3-d24)/s24*100
+echo "ramp_mv_code24_offset5mv = $&ros"
+echo "offset_ramp_pct = $&dos"
+echo "offset_precharge_mv = $&shiftos"
+echo "offset_dstrobe_pct_of_vth = $&ddos"
 
 * crossing: ramp goes as 1/C and C is linear in the code
 let y16 = 1/r16

@@ -7,6 +7,7 @@
 .subckt cap_array top vss b0 b1 b2 b3 b4 b5 nfix=41.5
 
 * geometry
+* 27.7 fF unit (13.9 um2 of MIM with the kit's edge allowance)
 .param unit  = 3.57
 .param plate = {(unit+0.15)*sqrt(nfix/8)-0.15}
 
@@ -20,8 +21,8 @@ xf5 top vss sky130_fd_pr__cap_mim_m3_1 w={plate} l={plate}
 xf6 top vss sky130_fd_pr__cap_mim_m3_1 w={plate} l={plate}
 xf7 top vss sky130_fd_pr__cap_mim_m3_1 w={plate} l={plate}
 
-* Switch widths scale with the bit so that every unit sees about 1 kohm
-* (27 ps with its unit), and the off junction stays near 1 % of a unit.
+* Switch widths scale with the bit so that every unit sees about 1.5 kohm
+* (45 ps with its unit), and the off junction adds under 2 % of a unit.
 * bit 0
 xu0_0  top bot0 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xs0    bot0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -3,9 +3,16 @@
 *------------------------------------------------------------------------------
 .subckt replica_sw vdd vss rep_rst chop inen vthp vinp vinn vthn vcm
 + gin_p gin_n gout_p gout_n outp outn
+* ports
+* rep_rst chop inen          controls, active high, already buffered
+* vthp vinp vinn vthn vcm    ladder taps and common mode
+* gin_p gin_n                gm unit inputs
+* gout_p gout_n              gm unit outputs
+* outp outn                  array nodes, precharged to vthn and vthp
 
 * The precharge starts about 15 ns into the decide cycle (chop high, inen
-* low), once the comparator has latched, so that it has 85 ns to settle at slow.
+* low), after the comparator has latched (7 ns at slow for 0.2 mV), so that
+* the array has 85 ns to settle.
 * decide cycle, delayed
 xgdcn1  decb    chop    gdcm    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgdcn2  gdcm    en1     vss     vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,9 +39,10 @@ xie2p   en      en1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 xie3n   enb     en      vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xie3p   enb     en      vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The output window and the chop both trail the input window by two long
-* inverters, so the array is cut off only after the gm current has settled
-* to zero. The gm offset current still flows for equal times in each phase.
+* The output window trails the input window by two long inverters, so the
+* array is cut off only after the gm current has settled. The chop trails by
+* one, which centres it in the time the gm offset current reaches the array
+* (from the end of reset to the cut-off), so that current cancels.
 * output window
 xiw1n   enw1    en      vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xiw1p   enw1    en      vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,17 +51,13 @@ xiw2p   enw     enw1    vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0
 xiw3n   enwb    enw     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xiw3p   enwb    enw     vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* chop, delayed like the output window
+* chop, delayed by half as much
 xic1n   ch1     chop    vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xic1p   ch1     chop    vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xic2n   ch2     ch1     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xic2p   ch2     ch1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xic3n   ch3     ch2     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xic3p   ch3     ch2     vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xic4n   chopl   ch3     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xic4p   chopl   ch3     vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xic5n   choplb  chopl   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xic5p   choplb  chopl   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic2n   chopl   ch1     vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xic2p   chopl   ch1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic3n   choplb  chopl   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xic3p   choplb  chopl   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input steering
 xgdn1   indb    en      gdm     vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,7 +112,8 @@ xdpnn   outn    rstb    outn    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.5
 xdpnp   outn    rst     outn    vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * The gm outputs are precharged apart from the array and neither output phase
-* is on during reset, so the gm offset current never loads the array precharge.
+* is on during reset, so the gm offset current reaches only the ladder taps,
+* not the array through its switches.
 * They float between the end of reset and the output window, and the charge
 * they collect there reaches the array when the window opens.
 * gm output precharge
@@ -117,6 +122,7 @@ xtgpp   gout_p  rstb    vthn    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.2
 xtgnn   gout_n  rst     vthp    vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtgnp   gout_n  rstb    vthp    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Inputs: 2/4 um low Vt, about 1 kohm, so the gm input settles in 0.2 ns.
 * gm input at zero
 xtzpn   gin_p   enb     vcm     vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtzpp   gin_p   en      vcm     vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -135,6 +141,8 @@ xtspp   gin_p   insb    vinn    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.1
 xtsnn   gin_n   ins     vinp    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtsnp   gin_n   insb    vinp    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Outputs: small, they carry only the 3 uA gm current and add to the charge
+* that the chop moves between the array nodes.
 * gm output direct
 xtod1n  gout_p  dir     outp    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtod1p  gout_p  dirb    outp    vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,7 @@
 .subckt strongarm vdd vss inp inn clk q
 
 * Four long stages hold the evaluation back until the replica has cut its
-* array off, about 1.2 ns after the strobe edge at tt.
+* array off. The clock reaches the tail 1.9 ns after the strobe edge at tt.
 * clock delay
 xdl1n d1   clk vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdl1p d1   clk vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -22,18 +22,21 @@ xck2n ck   ckb vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=
 xck2p ck   ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair and tail
-* 60 um2 a device for 0.61 mV of pair offset (sigma), short for gm
+* tail is a switch, not a current source
 xtail tail ck  vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 60 um2 a device for 0.61 mV of pair offset (sigma), short L for gm
 xin1  dp   inp tail vss sky130_fd_pr__nfet_01v8 w=40  l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 xin2  dn   inn tail vss sky130_fd_pr__nfet_01v8 w=40  l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * regenerative pair
+* 4 um2 a device keeps the latch share of the offset near 0.3 mV
 xln1 outn outp dp   vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xln2 outp outn dn   vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlp1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlp2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reset
+* minimum size, the nodes recover well within the 50 ns strobe low time
 xrs1 outn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs3 dp   ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
