@@ -13,9 +13,16 @@ VLSO     := build/rtl/notch_cal_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff pending clean
+.PHONY: all deps rtl sim test pytest signoff pending clean
 
 all: rtl
+
+#------------------------------------------------------------------------------
+# Set-up: the Python packages that the measurement code and its tests import
+#------------------------------------------------------------------------------
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 #------------------------------------------------------------------------------
 # Build
@@ -41,15 +48,15 @@ $(VLSO): $(RTL) $(COSIM)
 #------------------------------------------------------------------------------
 # Main job: power up, calibrate and measure at one corner
 #------------------------------------------------------------------------------
-sim: rtl
+sim: deps rtl
 	$(SIGNOFF) sim signoff/notch.toml notch --corner $(CORNER)
 
 #------------------------------------------------------------------------------
 # Tests
 #------------------------------------------------------------------------------
-test: rtl pytest signoff pending
+test: deps rtl pytest signoff pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

@@ -33,33 +33,34 @@ ccmp cmp 0 5f
 
 xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
 
-* The replica outputs have no DC path while integrating; bench inductors hold them at vcm.
-lrp xdut.repp vcm 1e6
-lrn xdut.repn vcm 1e6
+* The replica outputs have no differential DC path while integrating. Bench
+* resistors hold them at vcm; a resistor adds only to the real part of the
+* admittance, and the reading takes the imaginary part alone.
+rrp xdut.repp vcm 100k
+rrn xdut.repn vcm 100k
 
 * Bench probes: +1 A AC into the p side and -1 A into the n side of one node at a
-* time, with every other filter node shorted for AC by 1 F, so that each reading is
-* the node's own admittance. The shorts are switched with alter between sweeps.
+* time, with every other filter node shorted differentially by 1 mohm, so that each
+* reading is the node's own admittance. A short from p to n leaves the balanced
+* operating point alone, so the DC solution (or the pseudo-transient one that
+* ngspice falls back to at slow) is the filter's own. The shorts are switched with
+* alter between sweeps.
 i1p 0 xdut.xfilter.n1p dc 0 ac 0
 i1n 0 xdut.xfilter.n1n dc 0 ac 0
 i2p 0 xdut.xfilter.n2p dc 0 ac 0
 i2n 0 xdut.xfilter.n2n dc 0 ac 0
 irp 0 xdut.repp dc 0 ac 0
 irn 0 xdut.repn dc 0 ac 0
-cs1p xdut.xfilter.n1p 0 1e-18
-cs1n xdut.xfilter.n1n 0 1e-18
-cs2p xdut.xfilter.n2p 0 1e-18
-cs2n xdut.xfilter.n2n 0 1e-18
-cs3p outp 0 1
-cs3n outn 0 1
+rs1 xdut.xfilter.n1p xdut.xfilter.n1n 1e12
+rs2 xdut.xfilter.n2p xdut.xfilter.n2n 1e12
+rs3 outp outn 1e-3
 .csparam supply={vdd}
 
 .control
 let w = 2 * pi * 10e6
 
 * node 1, node 2 shorted
-alter cs2p c = 1
-alter cs2n c = 1
+alter rs2 = 1e-3
 alter @i1p[acmag] = 1
 alter @i1n[acmag] = -1
 ac lin 1 10Meg 10Meg
@@ -67,10 +68,8 @@ let c1 = imag(2 / (v(xdut.xfilter.n1p) - v(xdut.xfilter.n1n))) / w
 set c1_value = $&c1
 
 * node 2, node 1 shorted
-alter cs2p c = 1e-18
-alter cs2n c = 1e-18
-alter cs1p c = 1
-alter cs1n c = 1
+alter rs2 = 1e12
+alter rs1 = 1e-3
 alter @i1p[acmag] = 0
 alter @i1n[acmag] = 0
 alter @i2p[acmag] = 1
@@ -90,10 +89,8 @@ set crep_value = $&crep
 
 * node 1 one unit up, for the unit step
 alter vc0 dc = $&supply
-alter cs1p c = 1e-18
-alter cs1n c = 1e-18
-alter cs2p c = 1
-alter cs2n c = 1
+alter rs1 = 1e12
+alter rs2 = 1e-3
 alter @irp[acmag] = 0
 alter @irn[acmag] = 0
 alter @i1p[acmag] = 1

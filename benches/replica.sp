@@ -2,16 +2,8 @@ replica block bench: one calibration bit by hand at codes 16, 24 and 32
 *------------------------------------------------------------------------------
 * replica.sp  One calibration bit of the replica at fixed codes
 *------------------------------------------------------------------------------
-.include spice/bias.spice
-.include spice/ota.spice
-.include spice/cmfb1.spice
 .include spice/gm1.spice
-.include spice/dbuf.spice
-.include spice/cap_array.spice
-.include spice/replica_sw.spice
 .include spice/replica.spice
-.include spice/refgen.spice
-.include spice/strongarm.spice
 
 * supply, reference current and codes
 vdd  vdd  0 {vdd}
@@ -57,7 +49,7 @@ cw32n n32 0 20f
 * code 24 with a deliberate 5 mV gm input offset, in a testbench copy of the
 * replica level, to show that the chopped window cancels it
 .subckt replica_offset vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
-+ outp outn vcm vbn vbnc vbp vbpc nfix=38.8
++ outp outn vcm vbn vbnc vbp vbpc nfix=42.6
 xdrst  vdd vss rep_rst rst    dbuf
 xdchop vdd vss chop    chopd  dbuf
 xden   vdd vss inen    inend  dbuf
@@ -152,6 +144,8 @@ echo "ramp_mv_code24_offset5mv = $&ros"
 echo "offset_ramp_pct = $&dos"
 echo "offset_precharge_mv = $&shiftos"
 echo "offset_dstrobe_pct_of_vth = $&ddos"
+let residue = abs(ddos)
+echo "offset_residue_pct = $&residue"
 
 * crossing: ramp goes as 1/C and C is linear in the code
 let y16 = 1/r16

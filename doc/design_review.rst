@@ -29,8 +29,8 @@ belongs to a later stage is marked as such, and until then the item stands in th
        notch by about 4 % sigma, so a third of the mismatch runs fail.
      - High
      - The replica is chopped at the middle edge of a two-period window, with Vth/Vin = 44/7.
-     - Rows fnotch_mm and depth_mm (40 runs at 1.62 V); replica block bench with a planted
-       offset
+     - Rows fnotch_mm and depth_mm (40 runs at 1.62 V); replica block bench, whose bench copy
+       of the replica carries a 5 mV gm input offset (row chop_residue, 0.25 %)
    * - DR-2
      - The three CMFB loops on node 3 measured one at a time never cross 0 dB, while their sum
        crosses with 22 to 42 degrees.
@@ -63,8 +63,8 @@ belongs to a later stage is marked as such, and until then the item stands in th
      - High
      - Four cycles a bit, with reset raised only after the decision is registered and the
        replica input returned to zero at the strobe.
-     - notch bench cal_cycles and fnotch; the cycle-by-cycle logic bench comes with the model
-       (stage 3)
+     - notch bench cal_cycles and fnotch; the controller alone in Icarus against the sequence,
+       edge by edge (row cal_sequence); the logic bench around the model comes in stage 3
    * - DR-7
      - A calibration taken before the CMFBs settle resolves the MSB wrongly at fast.
      - High
@@ -76,3 +76,60 @@ belongs to a later stage is marked as such, and until then the item stands in th
      - Medium
      - The range is 0.65 to 1.5 times nominal gm/C.
      - f_precal at each corner; crossing runs before the corners are closed (stage 2)
+
+2. Second review
+================
+
+A second reading of the plan and the specification found five more cases. Each was checked by
+the shortest simulation that would show it, where one exists, and is kept below with its
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The code is frozen after start-up. Gm falls as the die warms while the MIM arrays stay,
+       so a part calibrated cold drifts out of the 9.5 to 10.5 MHz window when hot, and the
+       other way round; every row calibrates at its own temperature and passes.
+     - High
+     - Not built. Background recalibration (the core's own code register, stepped by one unit
+       at most from a replica run) is a later mode of the plan; the rows stay pending.
+     - Project rows drift_cold and drift_hot: the notch bench calibrates at the corner's
+       temperature, then takes AC at -40 C and 85 C with the code held
+   * - R2-2
+     - Core nodes 1 and 2 carry different loads (about 155 fF apart at tt), so a replica that
+       copies one node misses the other by about 1.5 %.
+     - Medium
+     - The notch rests on sqrt(C1 C2), so the replica is trimmed to the geometric mean of the
+       two nodes less the half unit of DR-3. Matching node 2 to node 1 with dummy inputs, which
+       would track the corners better, is not built.
+     - nodecap block bench, row node_match (10 fF) at every corner
+   * - R2-3
+     - No figure showed the rejection at exactly 10.000 MHz, so a notch at 10.4 MHz with a
+       shallow floor passed while rejecting the interferer by only 26 dB.
+     - Medium
+     - The notch bench reports rej_10m_db, the gain at 10.000 MHz below the 1 MHz gain, at
+       every corner and mismatch run.
+     - Project row rej_10m (30 dB, stretch)
+   * - R2-4
+     - A bench that resets between calibration and AC parses the netlist again and draws new
+       mismatch, so the AC does not show the draw that was calibrated.
+     - High
+     - The notch bench never resets: it changes the code with alter, which keeps the parsed
+       circuit and its draw, and holds the supply steady the same way.
+     - notch bench (fnotch_mm and depth_mm, 40 runs at 1.62 V)
+   * - R2-5
+     - The port table gave the controller no output for the chop at the middle edge or for
+       the replica input window, so a replica built to it could not chop.
+     - High
+     - notch_cal has registered chop and inen outputs, and replica and replica_sw have matching
+       ports; the chop switches break before they make.
+     - notch bench (calibration through the controller); replica block bench with a 5 mV gm
+       input offset (row chop_residue); chop and inen checked edge by edge in Icarus (row
+       cal_sequence); the logic bench around the model comes in stage 3

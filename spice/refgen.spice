@@ -2,8 +2,11 @@
 * refgen.spice  Matched poly ladder for replica input and threshold
 *------------------------------------------------------------------------------
 * Every unit between vthp and vthn is the same 23-strip resistor (62 ohm),
-* so v(vinp)-v(vinn) is exactly 7/44 of v(vthp)-v(vthn). The half units beside
-* the input are pairs of units in parallel, which keeps the taps symmetric.
+* so v(vinp)-v(vinn) is exactly 7/43.5 of v(vthp)-v(vthn). The quarter units
+* beside the input are four units in parallel, which keeps the taps symmetric.
+* The plan's 44/7 (2 pi for a two-period window) is lowered by 1.1 %: with 44/7
+* the SAR settled 1.1 to 1.5 % high at tt and fast and 3 % high at slow, because
+* the replica ramp falls short of 2 Gm Vin T / C (window edges, precharge).
 * Twenty-three strips a unit hold the ratio to about 0.07 % (sigma) against head
 * mismatch while the threshold taps stay near 2.3 kohm for the precharge.
 * Each unit carries mult with m so that the kit scales the mismatch of the
@@ -33,8 +36,10 @@ xu14 u14   u15   vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xu15 u15   u16   vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xu16 u16   u17   vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xu17 u17   uh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
-xuh0  uh    vinp  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
-xuh1  uh    vinp  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xuq0  uh    vinp  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xuq1  uh    vinp  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xuq2  uh    vinp  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xuq3  uh    vinp  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 
 * input
 xi0  vinp  i1    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
@@ -46,8 +51,10 @@ xi5  i5    i6    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xi6  i6    vinn  vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 
 * input to lower threshold
-xlh0  vinn  lh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
-xlh1  vinn  lh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xlq0  vinn  lh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xlq1  vinn  lh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xlq2  vinn  lh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
+xlq3  vinn  lh    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xl0  lh    l1    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xl1  l1    l2    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23
 xl2  l2    l3    vss sky130_fd_pr__res_high_po w=1.41 l=5 mult=23 m=23

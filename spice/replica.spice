@@ -1,10 +1,14 @@
 *------------------------------------------------------------------------------
 * replica.spice  Replica integrator for the array calibration
 *------------------------------------------------------------------------------
-* nfix sets the fixed part of both replica arrays. It is trimmed so that the
-* replica node matches a core node, less the half unit that the core carries.
+* nfix sets the fixed part of both replica arrays. It is trimmed with the nodecap
+* bench so that the replica node matches the geometric mean of core nodes 1 and 2
+* (the notch rests on sqrt(C1 C2)), less the half unit that the core carries.
+* The core nodes carry more gate capacitance and the replica more MIM, so the
+* match moves with the corners; 42.6 gives the least worst case of the three
+* (-6.3 fF at tt, +6.7 fF at slow, +1.5 fF at fast).
 .subckt replica vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
-+ outp outn vcm vbn vbnc vbp vbpc nfix=38.8
++ outp outn vcm vbn vbnc vbp vbpc nfix=42.6
 
 * control drivers
 xdrst  vdd vss rep_rst rst    dbuf

@@ -37,7 +37,43 @@ w0 T = 2 pi.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from one run, `signoff run signoff/notch.toml` of 2026-12-24, on the
+schematic (no layout is drawn or extracted yet). The worst value over the corners (tt 1.8 V
+27 C; slow ss 1.62 V -40 C; fast ff 1.98 V 85 C) is given with where it was taken. Mismatch rows
+are 40 seeded runs at tt and 1.62 V.
+
+| row | limit | worst figure | where | view |
+|-----|-------|--------------|-------|------|
+| function_tt: calibrated notch | 9.5 to 10.5 MHz | 10.14 MHz | tt | schematic |
+| fnotch: calibrated notch | 9.5 to 10.5 MHz | 10.04 to 10.14 MHz | fast, tt | schematic |
+| fnotch_mm | 9.5 to 10.5 MHz | 9.89 to 10.24 MHz | samples 4 and 15 | schematic |
+| depth below the 1 MHz gain | at least 30 dB | 44.9 dB | slow | schematic |
+| depth_mm | at least 30 dB | 53.2 dB | sample 15 | schematic |
+| gain_1m | -1.5 to 1.5 dB | -0.29 dB | slow | schematic |
+| gain_50m | -1.5 to 1.5 dB | -0.25 dB | slow | schematic |
+| cal_cycles | at most 100 | 57 cycles | every corner | schematic |
+| hd3, 150 mVppd at 1 MHz | at most -40 dBc | -66.4 dBc | fast | schematic |
+| cmfb_pm, every node and the replica | at least 50 deg | 88.0 deg | slow | schematic |
+| startup, 2 us after a 1 us ramp | 0 nodes | 0 | every corner | schematic |
+| power, clock running | at most 2.5 mW | 1.99 mW | tt | schematic |
+| rej_10m (stretch, project) | at least 30 dB | 34.8 dB | slow | schematic |
+| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 10.30 MHz | slow, 1.55 V | schematic |
+| depth40 (stretch) | at least 40 dB | 44.9 dB | slow | schematic |
+| noise, 1 to 50 MHz, input-referred (estimate) | none | 476 uVrms | fast | schematic |
+| f_precal, mid code (information) | none | 7.66 to 10.38 MHz | slow, fast | schematic |
+| gm_compression (project) | at most 0.2 % | 0.17 % | fast | schematic |
+| node_match (project) | at most 10 fF | 6.7 fF | slow | schematic |
+| chop_residue (project) | at most 0.25 % | 0.10 % | fast | schematic |
+| cal_sequence (project) | 0 edges | 0 | tt (Icarus) | RTL |
+| startup_dc (project) | 0 nodes | 0 | every corner | schematic |
+| drift_cold (project), code held, -40 C | 9.5 to 10.5 MHz | 11.31 MHz, unmet | fast | schematic |
+| drift_hot (project), code held, 85 C | 9.5 to 10.5 MHz | 8.91 MHz, unmet | slow | schematic |
+
+Not built yet, and on the pending list: the real-number model (model_fnotch), the logic bench
+and reset test (logic_bench, logic_reset), the controller's flow (flow_violations, flow_setup,
+flow_hold), the drawn core and its extracted runs, background recalibration (which drift_cold
+and drift_hot need), the crossing runs and the datasheet. At slow the DC operating point of the
+whole filter converges only through ngspice's transient fallback; this is open too.
 
 ## 3. Use
 
@@ -45,10 +81,12 @@ Two commands do all the set-up and work:
 
 | command     | what it does |
 |-------------|--------------|
-| `make sim`  | builds the controller for ngspice, powers the IP up from 0 V at the typical corner, calibrates it and prints the code, the notch frequency, the depth and the passband gains |
-| `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, then prints the pending list |
+| `make sim`  | installs the Python packages that are missing, builds the controller for ngspice, powers the IP up from 0 V at the typical corner, calibrates it and prints the code, the notch frequency, the depth and the passband gains |
+| `make test` | installs the Python packages that are missing, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, then prints the pending list |
 
-`bash .ci/run` installs the packages that these need and runs `make test`.
+`bash .ci/run` installs the packages that these need and runs `make test`. Both commands use
+ngspice 45, Icarus Verilog and Verilator (through ngspice's vlnggen) as installed on the machine,
+and .ci/run stops at once if one of them is missing.
 
 The sign-off tool `signoff` must be installed (it is on the project's machines as
 /usr/local/bin/signoff). It judges every locked row of the specification at the corners and
