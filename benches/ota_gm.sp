@@ -52,7 +52,7 @@ print gm_us
 ac lin 1 10meg 10meg
 let y21 = (i(vop) - i(von))/2
 let phase_10m_deg = -180/pi*cph(y21)
-* The loaded unit also sees the lead of its own output conductance.
+* The loaded unit also sees the phase lead of its own output conductance.
 let integ = v(loadp) - v(loadn)
 let integ_phase_10m_deg = -(180/pi*cph(integ) + 90)
 print phase_10m_deg integ_phase_10m_deg

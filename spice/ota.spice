@@ -17,7 +17,7 @@ xinn    casp   inn   tailn  vss  sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5   nf=2
 * degeneration
 * about 10 kohm, sets Gm to 63 uS with 2/gm of the pair. Two long halves in
 * parallel match better between units, and their capacitance to the substrate
-* gives the lead that centres the phase of Gm between slow and fast.
+* gives the phase lead that centres the phase of Gm between slow and fast.
 xdega   tailp  tailn vss         sky130_fd_pr__res_high_po   w=1.41 l=85.6
 xdegb   tailp  tailn vss         sky130_fd_pr__res_high_po   w=1.41 l=85.6
 

@@ -35,8 +35,8 @@ unmet carry their attempts here, numbered.
 
 ### F3. Reference ratio against the replica's real ramp
 - Seen: after F1 and F2 the SAR still settled high at every corner: notch 10.14 MHz (code 20)
-  at tt, 10.30 MHz (code 11) at slow, 10.15 MHz (code 34) at fast (notch bench, each corner),
-  and the 40 mismatch runs at 1.62 V lay from 10.00 to 10.29 MHz. The replica deck showed
+  at tt, 10.30 MHz (code 11) at slow, 10.15 MHz (code 34) at fast (notch bench, each corner).
+  The replica deck showed
   its ramp 0.5 % short of 2 Gm Vin T / C at tt; the core needed a code 0.8 to 1 unit above the
   replica's crossing.
 - Cause: the replica's effective window is a little shorter than two clock periods (the edges
