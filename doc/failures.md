@@ -34,11 +34,10 @@ unmet carry their attempts here, numbered.
   tail the same way. Strobed and idle comparators then give the same ramp (287.9 and 288.0 mV).
 
 ### F3. Reference ratio against the replica's real ramp
-- Seen: after F1 and F2 the SAR still settled high at every corner: notch 10.14 MHz (code 20)
-  at tt, 10.30 MHz (code 11) at slow, 10.15 MHz (code 34) at fast (notch bench, each corner).
-  The replica deck showed
-  its ramp 0.5 % short of 2 Gm Vin T / C at tt; the core needed a code 0.8 to 1 unit above the
-  replica's crossing.
+- Seen: after F1, F2 and F4 the SAR still settled high at every corner: notch 10.14 MHz
+  (code 20) at tt, 10.30 MHz (code 11) at slow, 10.15 MHz (code 34) at fast (notch bench, each
+  corner). The replica deck showed its ramp 0.5 % short of 2 Gm Vin T / C at tt; the core
+  needed a code 0.8 to 1 unit above the replica's crossing.
 - Cause: the replica's effective window is a little shorter than two clock periods (the edges
   of the input and output windows, the precharge remainder of F4), and the core, which sees
   none of this, sets the notch by Gm / sqrt(C1 C2).
