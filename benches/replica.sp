@@ -49,7 +49,7 @@ cw32n n32 0 20f
 * code 24 with a deliberate 5 mV gm input offset, in a testbench copy of the
 * replica level, to show that the chopped window cancels it
 .subckt replica_offset vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
-+ outp outn vcm vbn vbnc vbp vbpc nfix=42.6
++ outp outn vcm vbn vbnc vbp vbpc nfix={replica_nfix}
 xdrst  vdd vss rep_rst rst    dbuf
 xdchop vdd vss chop    chopd  dbuf
 xden   vdd vss inen    inend  dbuf

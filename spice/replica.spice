@@ -6,9 +6,11 @@
 * (the notch rests on sqrt(C1 C2)), less the half unit that the core carries.
 * The core nodes carry more gate capacitance and the replica more MIM, so the
 * match moves with the corners; 42.6 gives the least worst case of the three
-* (-6.3 fF at tt, +6.7 fF at slow, +1.5 fF at fast).
+* (-6.3 fF at tt, +6.7 fF at slow, +1.5 fF at fast). The value is a global
+* parameter so that bench copies of this level take the same trim.
+.param replica_nfix = 42.6
 .subckt replica vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
-+ outp outn vcm vbn vbnc vbp vbpc nfix=42.6
++ outp outn vcm vbn vbnc vbp vbpc nfix={replica_nfix}
 
 * control drivers
 xdrst  vdd vss rep_rst rst    dbuf
