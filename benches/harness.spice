@@ -22,7 +22,7 @@ rsn sn inn {rsrc}
 cadp outp 0 {cadc}
 cadn outn 0 {cadc}
 
-xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
+xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
 
 *------------------------------------------------------------------------------
 * Clock and reset

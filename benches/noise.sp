@@ -34,7 +34,7 @@ vinen inen 0 0
 vstb strobe 0 0
 ccmp cmp 0 5f
 
-xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
+xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
 
 .control
 ac lin 1 1Meg 1Meg
