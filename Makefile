@@ -13,7 +13,7 @@ VLSO     := build/rtl/notch_cal_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl sim test pytest signoff pending clean
+.PHONY: all deps rtl sim test pytest signoff pending crossings clean
 
 all: rtl
 
@@ -64,6 +64,17 @@ signoff: rtl
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+#------------------------------------------------------------------------------
+# Crossing corners, outside CI (results in doc/crossings.md)
+#------------------------------------------------------------------------------
+CROSSINGS := slow_hot,fast_cold,fast_hot_1v62,slow_cold_1v98,slow_low_rc,fast_high_rc
+JOBS      ?= $(shell nproc)
+
+crossings: deps rtl
+	mkdir -p build
+	$(SIGNOFF) sim crossings/notch.toml notch hd3 cmfb startup --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings
 
 pending:
 	@echo "== signoff/pending"

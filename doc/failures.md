@@ -119,10 +119,20 @@ unmet carry their attempts here, numbered.
 - Seen: at slow the operating point of the whole filter converges only through ngspice's
   transient fallback (notch, noise, nodecap and dcop benches; signoff notes each). The bias
   cell, one unit, the core alone, one gm5 group and the replica with its ladder each converge
-  at slow; the biquad as a whole does not. On the biquad alone, more iterations, more gmin and
-  source steps, a 1 Tohm shunt on every node and a larger gmin were each tried, and none
-  converged.
-- Cause: not found yet. The fallback's solution has every filter and replica node within
-  50 mV of vcm (row startup_dc, 0 nodes at slow), and the start-up transient settles (row
-  startup), so no latched state is seen.
-- Fix: none yet; on the pending list.
+  at slow; the biquad as a whole does not.
+- Attempt 1 (first cut): on the biquad alone, more iterations, more gmin and source steps, a
+  1 Tohm shunt on every node and a larger gmin. None converged.
+- Attempt 2 (dcop bench deck at slow, run by hand in ngspice, 2026-12-24): the fallback's own
+  solution was written out and given back as `.nodeset`. With every node set, Newton converges
+  at once, and it still does with the 36 array bottom plates left out. So the fallback's
+  solution is a fixed point of Newton and no second state is involved. Leaving out only the
+  core's inner nodes, or only the replica's, brings the fallback back, and so does a nodeset of
+  just the filter and replica nodes from the start-up transient. KLU, 2000 iterations with 200
+  gmin and source steps, and a 1 Gohm shunt on every node each fell back too.
+- Cause: ngspice's gmin and source stepping lose their way on the coupled high-gain loops of
+  the core, the replica and their common-mode loops. Newton converges only from a start near
+  the solution. The bottom plates of the switched-off bits float at DC, and the fallback
+  leaves them at -0.32 V (C1) and +0.15 V (C2), a level that only the pseudo-transient sets.
+  Nothing shows a latched or wrong state (row startup_dc, 0 nodes at slow).
+- Fix: none. It stays on the pending list. The benches read the fallback's solution, which
+  agrees with the converged one to 0.1 mV on nodes 1 and 3.
