@@ -1,11 +1,16 @@
 *------------------------------------------------------------------------------
 * core.spice  Resonator core: g12, g21 and the C1, C2 arrays
 *------------------------------------------------------------------------------
+* The transconductors are written out as their leaf cells (as in gm1) so that
+* LVS against the drawn core resolves every subcircuit. Wire loads come from
+* the extracted layout.
 .subckt core vdd vss n1p n1n n2p n2n b0 b1 b2 b3 b4 b5 vbn vbnc vbp vbpc vcm
 
 * integrator pair
-xg12 vdd vss n2p n2n n1n n1p vcm vbn vbnc vbp vbpc gm1
-xg21 vdd vss n1p n1n n2p n2n vcm vbn vbnc vbp vbpc gm1
+xg12     vdd vss n2p n2n n1n n1p g12_cmc vbn vbnc vbp vbpc ota
+xg12cmfb vdd vss n1n n1p vcm g12_cmc vbn vbnc vbp vbpc cmfb1
+xg21     vdd vss n1p n1n n2p n2n g21_cmc vbn vbnc vbp vbpc ota
+xg21cmfb vdd vss n2p n2n vcm g21_cmc vbn vbnc vbp vbpc cmfb1
 
 * arrays
 xc1p n1p vss b0 b1 b2 b3 b4 b5 cap_array
@@ -16,10 +21,4 @@ xc2n n2n vss b0 b1 b2 b3 b4 b5 cap_array
 * comparator input loads, matching the replica node
 xd1 vdd vss n1p n1n cmp_dummy
 xd2 vdd vss n2p n2n cmp_dummy
-
-* estimated wire loads
-cw1p n1p vss 20f
-cw1n n1n vss 20f
-cw2p n2p vss 20f
-cw2n n2n vss 20f
 .ends core
