@@ -135,7 +135,7 @@ proc center {r} {
 proc row {devices x y dir side termsvar} {
     upvar $termsvar terms
     set gap 2.0
-    foreach device $devices {
+    foreach device [split_fingers $devices] {
         lassign $device kind params nets
         set tie [expr {$side < 0 ? "viagr" : "viagl"}]
         set extra [list $tie 100]
@@ -174,6 +174,26 @@ proc row {devices x y dir side termsvar} {
         }
     }
     return $x
+}
+
+# Below 0.26 um the generator alternates the gate contacts between the two
+# sides, which the one-sided gate bar can't reach. Such devices are drawn as
+# single fingers side by side instead, and LVS merges them back.
+proc split_fingers {devices} {
+    set result {}
+    foreach device $devices {
+        lassign $device kind params nets
+        if {[string match *fet* $kind] && [dict get $params l] < 0.26 && [dict get $params nf] > 1} {
+            set nf [dict get $params nf]
+            dict set params nf 1
+            for {set i 0} {$i < $nf} {incr i} {
+                lappend result [list $kind $params $nets]
+            }
+        } else {
+            lappend result $device
+        }
+    }
+    return $result
 }
 
 # alternate columns are source and drain; the gate pads are joined by a bar
@@ -403,17 +423,22 @@ for {set c 1} {$c < $columns - 1} {incr c} {
 set arrayleft [expr {$x0 - 3.5}]
 rect metal5 $arrayleft [expr {$bus - 0.8}] -1.0 [expr {$bus + 0.8}]
 
-# switches above their channel, one a bit, sized as the schematic
+# Switches between two channels: the bottom-plate tracks below them, where the
+# unit straps arrive, and the code and vss tracks above them. With one channel
+# the straps and the switch drops to vss crossed in metal2.
 set code {b0 b1 b2 b3 b4 b5}
 set channel [expr {[uy [expr {$rows - 1}]] + $m3y2 + 1.0}]
-set arraytracks [tracks [concat vss $code bot0 bot1 bot2 bot3 bot4 bot5] $channel 1]
-set switchrow [expr {$channel + 0.8 * 14 + 1.0}]
+set arraytracks [tracks {bot0 bot1 bot2 bot3 bot4 bot5} $channel 1]
+set switchrow [expr {$channel + 0.8 * 7 + 1.0}]
 set switches {}
 foreach bit {0 1 2 3 4 5} size {{0.5 1} {1 1} {2 1} {4 1} {4 2} {4 4}} {
     lassign $size w nf
     lappend switches [list sky130_fd_pr__nfet_01v8 [list w $w l 0.15 nf $nf] [list bot$bit b$bit vss vss]]
 }
 row $switches [expr {[ux 1] - 2.0}] $switchrow -1 1 arrayterms
+select top cell
+set switchtop [expr {[lindex [box values] 3] / 200.0 + 0.5}]
+set arraytracks [dict merge $arraytracks [tracks [concat vss $code] $switchtop 1]]
 set reach {}
 foreach net [concat vss $code] {
     dict set reach $net [list $arrayleft 0]
