@@ -1,6 +1,11 @@
 #------------------------------------------------------------------------------
 # core.tcl  Resonator core drawn with the PDK device generators
 #------------------------------------------------------------------------------
+# fixed part of each array, as the core netlist sets it
+set netlist [open spice/core.spice]
+regexp {nfix=([0-9.]+)} [read $netlist] -> nfix
+close $netlist
+
 file mkdir build/layout
 cd build/layout
 
@@ -167,10 +172,11 @@ proc row {devices x y dir side termsvar} {
             }
         }
         set cols [lsort -real -index 0 $cols]
+        set exit [expr {$side < 0 ? $bx1 - 0.5 : $bx2 + 0.5}]
         if {[string match *res* $kind]} {
-            resistor $cols $nets $ox $oy $dir terms
+            resistor $cols $nets $ox $oy $dir $exit terms
         } else {
-            mos $cols $gates $nets $ox $oy $dir [expr {$side < 0 ? $bx1 - 0.5 : $bx2 + 0.5}] terms
+            mos $cols $gates $nets $ox $oy $dir $exit terms
         }
     }
     return $x
@@ -219,25 +225,22 @@ proc mos {cols gates nets ox oy dir exit termsvar} {
     lappend terms [list $gate [expr {$ox + $exit}] [expr {$oy + ($y1 + $y2) / 2}] m1]
 }
 
-# two segments in series, joined at their far heads
-proc resistor {heads nets ox oy dir termsvar} {
+# one straight segment; the far head is carried out to the side on metal1
+proc resistor {heads nets ox oy dir exit termsvar} {
     upvar $termsvar terms
     set heads [lsort -real -index 1 $heads]
     if {$dir > 0} {
-        set far [lrange $heads 0 1]
-        set near [lsort -real -index 0 [lrange $heads 2 3]]
+        lassign [lreverse $heads] near far
     } else {
-        set far [lrange $heads 2 3]
-        set near [lsort -real -index 0 [lrange $heads 0 1]]
+        lassign $heads near far
     }
-    lassign [lindex $far 0] a1 b1 a2 b2
-    lassign [lindex $far 1] c1 d1 c2 d2
-    rect metal1 [expr {$ox + min($a1, $c1)}] [expr {$oy + $b1}] [expr {$ox + max($a2, $c2)}] [expr {$oy + $b2}]
-    foreach head $near net [lrange $nets 0 1] {
-        lassign $head x1 y1 x2 y2
-        set edge [expr {$dir > 0 ? $y2 - 0.2 : $y1 + 0.2}]
-        lappend terms [list $net [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $edge}] m1]
-    }
+    lassign $near x1 y1 x2 y2
+    set edge [expr {$dir > 0 ? $y2 - 0.2 : $y1 + 0.2}]
+    lappend terms [list [lindex $nets 0] [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $edge}] m1]
+    lassign $far x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    rect metal1 [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y - 0.15}] [expr {$ox + $exit}] [expr {$oy + $y + 0.15}]
+    lappend terms [list [lindex $nets 1] [expr {$ox + $exit}] [expr {$oy + $y}] m1]
 }
 
 #------------------------------------------------------------------------------
@@ -308,12 +311,13 @@ set pitchx 6.8
 set pitchy 6.4
 set columns 11
 set rows 9
-set fixedx 10.6
-set fixedy 11.4
+set plate [expr {round(((3.57 + 0.15) * sqrt($nfix / 8.0) - 0.15) * 100) / 100.0}]
+set fixedx [expr {$plate + 2.3}]
+set fixedy [expr {$plate + 3.1}]
 set slots {-2.0 -1.25 -0.5 0.25 1.0 1.75}
 
 lassign [generate sky130_fd_pr__cap_mim_m3_1 {w 3.57 l 3.57}] unitdef unitbox - unitshapes
-lassign [generate sky130_fd_pr__cap_mim_m3_1 {w 8.32 l 8.32}] fixeddef fixedbox - fixedshapes
+lassign [generate sky130_fd_pr__cap_mim_m3_1 [list w $plate l $plate]] fixeddef fixedbox - fixedshapes
 
 proc extent {shapes layer} {
     return [lindex [clusters [dict get $shapes $layer]] 0]
@@ -463,7 +467,7 @@ proc pmos {w l nf nets {flavour ""}} {
 }
 proc hipo {w l nets} {
     set kind [dict get {1.41 sky130_fd_pr__res_high_po_1p41 0.69 sky130_fd_pr__res_high_po_0p69} $w]
-    list $kind [list l [format %.3f [expr {$l / 6.0}]] nx 2] [concat $nets vss]
+    list $kind [list l $l nx 1] [concat $nets vss]
 }
 
 # The transconductor and its common-mode loop share one row, p side on the
@@ -474,9 +478,7 @@ proc gm {name inp inn outp outn} {
     set left [list \
         [nmos 8 0.5 1 [list ${t}casp $inn ${t}tailn] _lvt] \
         [nmos 8 0.5 1 [list ${t}casn $inp ${t}tailp] _lvt] \
-        [hipo 1.41 85.6 [list ${t}da1 ${t}da2]] \
-        [hipo 1.41 85.6 [list ${t}tailp ${t}db1]] \
-        [hipo 1.41 85.6 [list ${t}tailp ${t}da1]] \
+        [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]] \
         [nmos 2.2 0.75 10 [list ${t}tailp vbn vss]] \
         [nmos 5 0.25 2 [list $outn vbnc ${t}casn]] \
         [pmos 15 0.75 2 [list $outn vbpc ${t}loadn] _lvt] \
@@ -486,18 +488,14 @@ proc gm {name inp inn outp outn} {
         [nmos 8 1 1 [list ${t}cmc vcm ${t}refp] _lvt] \
         [nmos 2.2 0.75 2 [list ${t}sensep vbn vss]] \
         [nmos 2.2 0.75 2 [list ${t}refp vbn vss]] \
-        [hipo 0.69 75 [list ${t}sensep ${t}dp1]] \
-        [hipo 0.69 75 [list ${t}dp1 ${t}dp2]] \
-        [hipo 0.69 75 [list ${t}dp2 ${t}refp]] \
+        [hipo 0.69 75 [list ${t}sensep ${t}refp]] \
         [pmos 6 0.5 1 [list ${t}bleed vbp vdd]] \
         [pmos 6 0.75 1 [list ${t}cmc vbpc ${t}bleed] _lvt] \
     ]
     set right [list \
         [nmos 8 0.5 1 [list ${t}casp $inn ${t}tailn] _lvt] \
         [nmos 8 0.5 1 [list ${t}casn $inp ${t}tailp] _lvt] \
-        [hipo 1.41 85.6 [list ${t}db1 ${t}db2]] \
-        [hipo 1.41 85.6 [list ${t}da2 ${t}tailn]] \
-        [hipo 1.41 85.6 [list ${t}db2 ${t}tailn]] \
+        [hipo 1.41 85.6 [list ${t}tailn ${t}tailp]] \
         [nmos 2.2 0.75 10 [list ${t}tailn vbn vss]] \
         [nmos 5 0.25 2 [list $outp vbnc ${t}casp]] \
         [pmos 15 0.75 2 [list $outp vbpc ${t}loadp] _lvt] \
@@ -507,9 +505,7 @@ proc gm {name inp inn outp outn} {
         [nmos 8 1 1 [list ${t}cmc vcm ${t}refn] _lvt] \
         [nmos 2.2 0.75 2 [list ${t}sensen vbn vss]] \
         [nmos 2.2 0.75 2 [list ${t}refn vbn vss]] \
-        [hipo 0.69 75 [list ${t}sensen ${t}dn1]] \
-        [hipo 0.69 75 [list ${t}dn1 ${t}dn2]] \
-        [hipo 0.69 75 [list ${t}dn2 ${t}refn]] \
+        [hipo 0.69 75 [list ${t}sensen ${t}refn]] \
         [pmos 6 0.5 1 [list ${t}diode ${t}cmc vdd]] \
         [pmos 6 0.75 1 [list ${t}cmc vbpc ${t}diode] _lvt] \
         [pmos 6 0.5 2 [list ${t}sense ${t}sense vdd] _lvt] \
@@ -531,6 +527,16 @@ proc dummy {name inp inn} {
     list $left $right
 }
 
+proc height {devices} {
+    set tallest 0
+    foreach device $devices {
+        lassign $device kind params
+        lassign [lindex [generate $kind $params] 1] - y1 - y2
+        set tallest [expr {max($tallest, $y2 - $y1)}]
+    }
+    return $tallest
+}
+
 # rows bottom to top, each with its channel above
 set bandrows [list [dummy d2 n2p n2n] [gm g12 n2p n2n n1n n1p] [gm g21 n1p n1n n2p n2n] [dummy d1 n1p n1n]]
 set y 0
@@ -540,7 +546,7 @@ set rowterms {}
 foreach sides $bandrows {
     lassign $sides left right
     set terms {}
-    set top [expr {$y + 20.0}]
+    set top [expr {$y + [height [concat $left $right]] + 1.0}]
     set bandleft [expr {min($bandleft, [row $left -1.0 $top 1 -1 terms])}]
     set bandright [expr {max($bandright, [row $right 1.0 $top 1 1 terms])}]
     set nets [netsof $terms]

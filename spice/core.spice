@@ -1,9 +1,8 @@
 *------------------------------------------------------------------------------
 * core.spice  Resonator core: g12, g21 and the C1, C2 arrays
 *------------------------------------------------------------------------------
-* The transconductors are written out as their leaf cells (as in gm1) so that
-* LVS against the drawn core resolves every subcircuit. Wire loads come from
-* the extracted layout.
+* The transconductors are written out as their leaf cells, as in gm1, because
+* LVS matches the drawn core cell by cell. Wire loads come from extraction.
 .subckt core vdd vss n1p n1n n2p n2n b0 b1 b2 b3 b4 b5 vbn vbnc vbp vbpc vcm
 
 * integrator pair
@@ -13,10 +12,13 @@ xg21     vdd vss n1p n1n n2p n2n g21_cmc vbn vbnc vbp vbpc ota
 xg21cmfb vdd vss n2p n2n vcm g21_cmc vbn vbnc vbp vbpc cmfb1
 
 * arrays
-xc1p n1p vss b0 b1 b2 b3 b4 b5 cap_array
-xc1n n1n vss b0 b1 b2 b3 b4 b5 cap_array
-xc2p n2p vss b0 b1 b2 b3 b4 b5 cap_array
-xc2n n2n vss b0 b1 b2 b3 b4 b5 cap_array
+* The drawn core adds about 340 fF of wiring to each node and its transconductor
+* wiring slows Gm by about 5 %. The fixed part drops from 41.5 to 30 units so
+* that the extracted core resonates where the schematic did at code 24.
+xc1p n1p vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
+xc1n n1n vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
+xc2p n2p vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
+xc2n n2n vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
 
 * comparator input loads, matching the replica node
 xd1 vdd vss n1p n1n cmp_dummy
