@@ -1,10 +1,12 @@
 #------------------------------------------------------------------------------
 # Makefile  Build, main job and tests of the notch filter IP
 #------------------------------------------------------------------------------
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-SIGNOFF  ?= signoff
-CORNER   ?= tt
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+MAGIC      ?= magic
+SIGNOFF    ?= signoff
+CORNER     ?= tt
 
 RTL      := rtl/notch_cal.sv
 COSIM    := benches/notch_cal_cosim.sv
@@ -12,10 +14,12 @@ VVP      := build/rtl/notch_cal.vvp
 VLSO     := build/rtl/notch_cal_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS      := build/layout/core.gds
 
-.PHONY: all deps rtl sim test pytest signoff pending clean
+.PHONY: all deps rtl layout layout-png sim test pytest signoff pending clean
 
-all: rtl
+all: rtl layout
 
 #------------------------------------------------------------------------------
 # Set-up: the Python packages that the measurement code and its tests import
@@ -46,6 +50,24 @@ $(VLSO): $(RTL) $(COSIM)
 	rm -rf $(@D)/_obj_dir
 
 #------------------------------------------------------------------------------
+# Layout of the resonator core
+#------------------------------------------------------------------------------
+layout: $(GDS)
+
+# Magic exits 0 even when the script stops on an error, so the GDS is checked.
+$(GDS): layout/core.tcl spice/core.spice
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > $(@D)/magic.log 2>&1
+	test -s $@
+
+# committed picture, made from the GDS
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: $(GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
+
+#------------------------------------------------------------------------------
 # Main job: power up, calibrate and measure at one corner
 #------------------------------------------------------------------------------
 sim: deps rtl
@@ -59,7 +81,7 @@ test: deps rtl pytest signoff pending
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -113,6 +113,34 @@ unmet carry their attempts here, numbered.
 - Cause: the record began while the filter was still settling from the start of the tone.
 - Fix: the coherent record starts 1.9 us after the tone and spans whole periods.
 
+## Drawn core
+
+### F14. Degeneration resistors drawn in pieces
+- Seen: core bench at tt, code 24, on the first extracted core: 8.16 MHz, and 9.61 MHz with
+  every wiring capacitor taken out of the netlist, against 10.08 MHz for the schematic without
+  wire loads. The figures come from the bench deck of `build/layout-8`, run again with ngspice
+  on the netlists that `build/layout-2` and `build/layout-3` hold.
+- Cause: each degeneration half was drawn as three pieces of two segments. Every res_high_po
+  segment carries its own head resistance and 0.25 um of extra body, so a half held six heads
+  where the schematic has one, about 6 % more resistance and a lower Gm. LVS does not compare
+  resistor bodies, so it passed.
+- Fix: every res_high_po in the core is drawn as one straight segment of the schematic length,
+  one half each side of the axis. Without wiring capacitors the extracted core then gives
+  10.07 MHz (netlist of `build/layout-4`).
+
+### F15. Wiring capacitance of the drawn core
+- Seen: core bench at tt, extracted, code 24, fixed part 41.5 units: 8.55 MHz, where the
+  schematic with its estimated 20 fF wire loads gives 9.98 MHz (`build/layout-9`). With the
+  node wiring alone 8.90 MHz, with the transconductors' inner wiring alone 9.63 MHz (netlist
+  of `build/layout-4`, run again as in F14).
+- Cause: each node carries 329 to 347 fF of wiring (top-plate straps over the bottom plates, the
+  node tracks along the transconductor rows, the spines) against the 20 fF estimate, and the
+  wiring of the tail and cascode nodes slows each transconductor.
+- Fix: the fixed part of each core array is cut to 30 units in `spice/core.spice`, and the
+  layout sizes its fixed plates from that value. The extracted core resonates at 9.98 MHz at
+  code 24 and tt (`build/layout-8`), as the schematic did. The replica keeps its own fixed
+  part and must be trimmed again to the extracted core.
+
 ## Open
 
 ### F13. DC operating point at slow
