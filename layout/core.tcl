@@ -471,14 +471,14 @@ proc hipo {w l nets} {
 }
 
 # The transconductor and its common-mode loop share one row, p side on the
-# left. Each input device is two single fingers in ABBA order, and the two
-# degeneration halves alternate, three two-segment pieces each.
+# left, and each input device is two single fingers in ABBA order. The long
+# resistors lie above the row's channel, one strip each, a half each side of
+# the axis.
 proc gm {name inp inn outp outn} {
     set t $name.
     set left [list \
         [nmos 8 0.5 1 [list ${t}casp $inn ${t}tailn] _lvt] \
         [nmos 8 0.5 1 [list ${t}casn $inp ${t}tailp] _lvt] \
-        [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]] \
         [nmos 2.2 0.75 10 [list ${t}tailp vbn vss]] \
         [nmos 5 0.25 2 [list $outn vbnc ${t}casn]] \
         [pmos 15 0.75 2 [list $outn vbpc ${t}loadn] _lvt] \
@@ -488,14 +488,12 @@ proc gm {name inp inn outp outn} {
         [nmos 8 1 1 [list ${t}cmc vcm ${t}refp] _lvt] \
         [nmos 2.2 0.75 2 [list ${t}sensep vbn vss]] \
         [nmos 2.2 0.75 2 [list ${t}refp vbn vss]] \
-        [hipo 0.69 75 [list ${t}sensep ${t}refp]] \
         [pmos 6 0.5 1 [list ${t}bleed vbp vdd]] \
         [pmos 6 0.75 1 [list ${t}cmc vbpc ${t}bleed] _lvt] \
     ]
     set right [list \
         [nmos 8 0.5 1 [list ${t}casp $inn ${t}tailn] _lvt] \
         [nmos 8 0.5 1 [list ${t}casn $inp ${t}tailp] _lvt] \
-        [hipo 1.41 85.6 [list ${t}tailn ${t}tailp]] \
         [nmos 2.2 0.75 10 [list ${t}tailn vbn vss]] \
         [nmos 5 0.25 2 [list $outp vbnc ${t}casp]] \
         [pmos 15 0.75 2 [list $outp vbpc ${t}loadp] _lvt] \
@@ -505,12 +503,15 @@ proc gm {name inp inn outp outn} {
         [nmos 8 1 1 [list ${t}cmc vcm ${t}refn] _lvt] \
         [nmos 2.2 0.75 2 [list ${t}sensen vbn vss]] \
         [nmos 2.2 0.75 2 [list ${t}refn vbn vss]] \
-        [hipo 0.69 75 [list ${t}sensen ${t}refn]] \
         [pmos 6 0.5 1 [list ${t}diode ${t}cmc vdd]] \
         [pmos 6 0.75 1 [list ${t}cmc vbpc ${t}diode] _lvt] \
         [pmos 6 0.5 2 [list ${t}sense ${t}sense vdd] _lvt] \
     ]
-    list $left $right
+    set strips [list \
+        [list [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]] [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]]] \
+        [list [hipo 0.69 75 [list ${t}sensep ${t}refp]] [hipo 0.69 75 [list ${t}refn ${t}sensen]]] \
+    ]
+    list $left $right $strips
 }
 
 # comparator input pair held in reset, drains and tail at vdd
@@ -525,6 +526,65 @@ proc dummy {name inp inn} {
         [pmos 1 0.15 1 [list ${t}tail vss vdd]] \
     ]
     list $left $right
+}
+
+# A resistor turned on its side, its lower edge at y and its inner end at x or
+# further out. Its drops come down to the channel from above, so it is moved
+# until none runs within 0.8 um of a drop that reaches higher in the channel.
+# Turned by 90 degrees, a cell point (a, b) lands at (b - y1, x2 - a) from the
+# corner.
+proc lying {device x y side termsvar tracks} {
+    upvar $termsvar terms
+    lassign $device kind params nets
+    lassign [generate $kind [concat $params viagr 100]] def bbox pads
+    lassign $bbox bx1 by1 bx2 by2
+    set length [expr {$by2 - $by1}]
+    set lowest [tcl::mathfunc::min {*}[lmap net [lrange $nets 0 1] {dict get $tracks [lindex $net 0]}] [dict get $tracks [lindex $nets end]]]
+    set taken {}
+    foreach term $terms {
+        lassign $term net tx ty
+        if {$ty > $y - 0.5 || [dict get $tracks $net] >= $lowest} {
+            lappend taken $tx
+        }
+    }
+
+    for {set shift 0} {$shift < 20} {set shift [expr {$shift + 0.25}]} {
+        set llx [expr {$side < 0 ? $x - $shift - $length : $x + $shift}]
+        set heads {}
+        set tie {}
+        foreach pad $pads {
+            lassign [center $pad] a b
+            set py [expr {$y + $bx2 - $a}]
+            if {abs($a - $bx2) < 0.3} {
+                set tie [list [lindex $nets end] [expr {$llx + $length / 2}] $py m1]
+            } else {
+                lappend heads [list [expr {$llx + $b - $by1}] $py]
+            }
+        }
+        set mine [list $tie]
+        foreach head [lsort -real -index 0 $heads] net [lrange $nets 0 1] {
+            lappend mine [list $net {*}$head m1]
+        }
+        set clear 1
+        foreach term $mine {
+            foreach other $taken {
+                if {abs([lindex $term 1] - $other) < 0.8} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            break
+        }
+    }
+    if {!$clear} {
+        error "no room for the drops of a lying $kind"
+    }
+
+    box [um $llx] [um $y] [um $llx] [um $y]
+    getcell $def 90
+    lappend terms {*}$mine
+    return [expr {$bx2 - $bx1}]
 }
 
 proc height {devices} {
@@ -544,14 +604,41 @@ set bandleft 0
 set bandright 0
 set rowterms {}
 foreach sides $bandrows {
-    lassign $sides left right
+    lassign $sides left right strips
     set terms {}
     set top [expr {$y + [height [concat $left $right]] + 1.0}]
     set bandleft [expr {min($bandleft, [row $left -1.0 $top 1 -1 terms])}]
     set bandright [expr {max($bandright, [row $right 1.0 $top 1 1 terms])}]
-    set nets [netsof $terms]
-    lappend rowterms [list $terms [tracks $nets [expr {$top + 0.6}] 1]]
-    set y [expr {$top + 1.4 + 0.8 * [llength $nets] + 2.0}]
+    # nets of the lying resistors take the upper tracks
+    set upper {}
+    foreach pair $strips {
+        foreach device $pair {
+            lappend upper {*}[lindex $device 2]
+        }
+    }
+    set nets {}
+    foreach net [netsof $terms] {
+        if {[lsearch -exact $upper $net] < 0} {
+            lappend nets $net
+        }
+    }
+    foreach net [netsof $terms] {
+        if {[lsearch -exact $upper $net] >= 0} {
+            lappend nets $net
+        }
+    }
+    set rowtracks [tracks $nets [expr {$top + 0.6}] 1]
+    set y [expr {$top + 1.4 + 0.8 * [llength $nets] + 1.0}]
+    set offset 1.0
+    foreach pair $strips {
+        lassign $pair leftres rightres
+        set rise [lying $leftres [expr {-$offset}] $y -1 terms $rowtracks]
+        set rise [expr {max($rise, [lying $rightres $offset $y 1 terms $rowtracks])}]
+        set y [expr {$y + $rise + 1.0}]
+        set offset [expr {$offset + 3.0}]
+    }
+    lappend rowterms [list $terms $rowtracks]
+    set y [expr {$y + 1.0}]
 }
 set bandtop $y
 
