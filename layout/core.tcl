@@ -133,8 +133,9 @@ proc center {r} {
 #------------------------------------------------------------------------------
 # Device rows
 #------------------------------------------------------------------------------
-# A row is placed from x outward (side -1 leftward, +1 rightward), with every
-# device's edge at y and its pads toward the channel (dir +1 above, -1 below).
+# A row of transistors is placed from x outward (side -1 leftward, +1
+# rightward), every device's edge at y and its pads toward the channel (dir +1
+# above, -1 below).
 # Gates leave on the outer side and the guard ring is tied on the inner side.
 # Terminals are appended to the list named by terms as {net x y layer}.
 proc row {devices x y dir side termsvar} {
@@ -143,10 +144,7 @@ proc row {devices x y dir side termsvar} {
     foreach device [split_fingers $devices] {
         lassign $device kind params nets
         set tie [expr {$side < 0 ? "viagr" : "viagl"}]
-        set extra [list $tie 100]
-        if {[string match *fet* $kind]} {
-            lappend extra topc [expr {$dir > 0}] botc [expr {$dir < 0}]
-        }
+        set extra [list $tie 100 topc [expr {$dir > 0}] botc [expr {$dir < 0}]]
         lassign [generate $kind [concat $params $extra]] def bbox pads
         lassign $bbox bx1 by1 bx2 by2
         set width [expr {$bx2 - $bx1}]
@@ -155,7 +153,7 @@ proc row {devices x y dir side termsvar} {
         lassign [place $def $bbox $llx $lly] ox oy
         set x [expr {$side < 0 ? $llx - $gap : $llx + $width + $gap}]
 
-        # tie, columns or resistor heads, gate pads
+        # tie, source and drain columns, gate pads
         set inner [expr {$side < 0 ? $bx2 : $bx1}]
         set cols {}
         set gates {}
@@ -173,11 +171,7 @@ proc row {devices x y dir side termsvar} {
         }
         set cols [lsort -real -index 0 $cols]
         set exit [expr {$side < 0 ? $bx1 - 0.5 : $bx2 + 0.5}]
-        if {[string match *res* $kind]} {
-            resistor $cols $nets $ox $oy $dir $exit terms
-        } else {
-            mos $cols $gates $nets $ox $oy $dir $exit terms
-        }
+        mos $cols $gates $nets $ox $oy $dir $exit terms
     }
     return $x
 }
@@ -223,24 +217,6 @@ proc mos {cols gates nets ox oy dir exit termsvar} {
     }
     rect metal1 [expr {$ox + $gx1}] [expr {$oy + $y1}] [expr {$ox + $gx2}] [expr {$oy + $y2}]
     lappend terms [list $gate [expr {$ox + $exit}] [expr {$oy + ($y1 + $y2) / 2}] m1]
-}
-
-# one straight segment; the far head is carried out to the side on metal1
-proc resistor {heads nets ox oy dir exit termsvar} {
-    upvar $termsvar terms
-    set heads [lsort -real -index 1 $heads]
-    if {$dir > 0} {
-        lassign [lreverse $heads] near far
-    } else {
-        lassign $heads near far
-    }
-    lassign $near x1 y1 x2 y2
-    set edge [expr {$dir > 0 ? $y2 - 0.2 : $y1 + 0.2}]
-    lappend terms [list [lindex $nets 0] [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $edge}] m1]
-    lassign $far x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2}]
-    rect metal1 [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y - 0.15}] [expr {$ox + $exit}] [expr {$oy + $y + 0.15}]
-    lappend terms [list [lindex $nets 1] [expr {$ox + $exit}] [expr {$oy + $y}] m1]
 }
 
 #------------------------------------------------------------------------------
