@@ -448,8 +448,9 @@ proc hipo {w l nets} {
 
 # The transconductor and its common-mode loop share one row, p side on the
 # left, and each input device is two single fingers in ABBA order. The long
-# resistors lie above the row's channel, one strip each, a half each side of
-# the axis.
+# resistors lie above the row's channel: each degeneration half across the
+# axis with tailp at its left end, so the tail wiring stays short, and the
+# common-mode pair one each side.
 proc gm {name inp inn outp outn} {
     set t $name.
     set left [list \
@@ -484,7 +485,8 @@ proc gm {name inp inn outp outn} {
         [pmos 6 0.5 2 [list ${t}sense ${t}sense vdd] _lvt] \
     ]
     set strips [list \
-        [list [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]] [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]]] \
+        [list [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]]] \
+        [list [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]]] \
         [list [hipo 0.69 75 [list ${t}sensep ${t}refp]] [hipo 0.69 75 [list ${t}refn ${t}sensen]]] \
     ]
     list $left $right $strips
@@ -504,8 +506,8 @@ proc dummy {name inp inn} {
     list $left $right
 }
 
-# A resistor turned on its side, its lower edge at y and its inner end at x or
-# further out. Its drops come down to the channel from above, so it is moved
+# A resistor turned on its side, its lower edge at y and its inner end (its
+# left end for side +1) at x or further out. Its drops come down to the channel from above, so it is moved
 # until none runs within 0.8 um of a drop that reaches higher in the channel.
 # Turned by 90 degrees, a cell point (a, b) lands at (b - y1, x2 - a) from the
 # corner.
@@ -563,6 +565,12 @@ proc lying {device x y side termsvar tracks} {
     return [expr {$bx2 - $bx1}]
 }
 
+proc length {device} {
+    lassign $device kind params
+    lassign [lindex [generate $kind [concat $params viagr 100]] 1] - y1 - y2
+    return [expr {$y2 - $y1}]
+}
+
 proc height {devices} {
     set tallest 0
     foreach device $devices {
@@ -606,12 +614,16 @@ foreach sides $bandrows {
     set rowtracks [tracks $nets [expr {$top + 0.6}] 1]
     set y [expr {$top + 1.4 + 0.8 * [llength $nets] + 1.0}]
     set offset 1.0
-    foreach pair $strips {
-        lassign $pair leftres rightres
-        set rise [lying $leftres [expr {-$offset}] $y -1 terms $rowtracks]
-        set rise [expr {max($rise, [lying $rightres $offset $y 1 terms $rowtracks])}]
+    foreach strip $strips {
+        if {[llength $strip] == 1} {
+            set device [lindex $strip 0]
+            set rise [lying $device [expr {-[length $device] / 2}] $y 1 terms $rowtracks]
+        } else {
+            lassign $strip leftres rightres
+            set rise [lying $leftres [expr {-$offset}] $y -1 terms $rowtracks]
+            set rise [expr {max($rise, [lying $rightres $offset $y 1 terms $rowtracks])}]
+        }
         set y [expr {$y + $rise + 1.0}]
-        set offset [expr {$offset + 3.0}]
     }
     lappend rowterms [list $terms $rowtracks]
     set y [expr {$y + 1.0}]
