@@ -507,21 +507,22 @@ proc dummy {name inp inn} {
 }
 
 # A resistor turned on its side, its lower edge at y and its inner end (its
-# left end for side +1) at x or further out. Its drops come down to the channel from above, so it is moved
-# until none runs within 0.8 um of a drop that reaches higher in the channel.
-# Turned by 90 degrees, a cell point (a, b) lands at (b - y1, x2 - a) from the
-# corner.
+# left end for side +1) at x or further out, its substrate tie on the far side.
+# Its drops come down to the channel from above, so it is moved until none
+# runs within 0.8 um of a drop that reaches higher in the channel. Turned by
+# 90 degrees, a cell point (a, b) lands at (b - y1, x2 - a) from the corner.
 proc lying {device x y side termsvar tracks} {
     upvar $termsvar terms
     lassign $device kind params nets
-    lassign [generate $kind [concat $params viagr 100]] def bbox pads
+    lassign [generate $kind [concat $params viagl 100]] def bbox pads
     lassign $bbox bx1 by1 bx2 by2
     set length [expr {$by2 - $by1}]
     set lowest [tcl::mathfunc::min {*}[lmap net [lrange $nets 0 1] {dict get $tracks [lindex $net 0]}] [dict get $tracks [lindex $nets end]]]
+    set ceiling [tcl::mathfunc::max {*}[dict values $tracks]]
     set taken {}
     foreach term $terms {
         lassign $term net tx ty
-        if {$ty > $y - 0.5 || [dict get $tracks $net] >= $lowest} {
+        if {$ty > $ceiling || [dict get $tracks $net] >= $lowest} {
             lappend taken $tx
         }
     }
@@ -533,7 +534,7 @@ proc lying {device x y side termsvar tracks} {
         foreach pad $pads {
             lassign [center $pad] a b
             set py [expr {$y + $bx2 - $a}]
-            if {abs($a - $bx2) < 0.3} {
+            if {abs($a - $bx1) < 0.3} {
                 set tie [list [lindex $nets end] [expr {$llx + $length / 2}] $py m1]
             } else {
                 lappend heads [list [expr {$llx + $b - $by1}] $py]
@@ -567,7 +568,7 @@ proc lying {device x y side termsvar tracks} {
 
 proc length {device} {
     lassign $device kind params
-    lassign [lindex [generate $kind [concat $params viagr 100]] 1] - y1 - y2
+    lassign [lindex [generate $kind [concat $params viagl 100]] 1] - y1 - y2
     return [expr {$y2 - $y1}]
 }
 
@@ -593,11 +594,16 @@ foreach sides $bandrows {
     set top [expr {$y + [height [concat $left $right]] + 1.0}]
     set bandleft [expr {min($bandleft, [row $left -1.0 $top 1 -1 terms])}]
     set bandright [expr {max($bandright, [row $right 1.0 $top 1 1 terms])}]
-    # nets of the lying resistors take the upper tracks
-    set upper {}
-    foreach pair $strips {
-        foreach device $pair {
-            lappend upper {*}[lindex $device 2]
+    # Nets of the lying resistors take the upper tracks, vss lowest and the
+    # tails on top, so that the tail wiring runs short and away from vss.
+    set upper {vss}
+    foreach strip [lreverse $strips] {
+        foreach device $strip {
+            foreach net [lrange [lindex $device 2] 0 1] {
+                if {[lsearch -exact $upper $net] < 0} {
+                    lappend upper $net
+                }
+            }
         }
     }
     set nets {}
@@ -606,8 +612,8 @@ foreach sides $bandrows {
             lappend nets $net
         }
     }
-    foreach net [netsof $terms] {
-        if {[lsearch -exact $upper $net] >= 0} {
+    foreach net $upper {
+        if {[lsearch -exact [netsof $terms] $net] >= 0} {
             lappend nets $net
         }
     }
