@@ -133,9 +133,8 @@ proc center {r} {
 #------------------------------------------------------------------------------
 # Device rows
 #------------------------------------------------------------------------------
-# A row of transistors is placed from x outward (side -1 leftward, +1
-# rightward), every device's edge at y and its pads toward the channel (dir +1
-# above, -1 below).
+# A row is placed from x outward (side -1 leftward, +1 rightward), with every
+# device's edge at y and its pads toward the channel (dir +1 above, -1 below).
 # Gates leave on the outer side and the guard ring is tied on the inner side.
 # Terminals are appended to the list named by terms as {net x y layer}.
 proc row {devices x y dir side termsvar} {
@@ -144,7 +143,10 @@ proc row {devices x y dir side termsvar} {
     foreach device [split_fingers $devices] {
         lassign $device kind params nets
         set tie [expr {$side < 0 ? "viagr" : "viagl"}]
-        set extra [list $tie 100 topc [expr {$dir > 0}] botc [expr {$dir < 0}]]
+        set extra [list $tie 100]
+        if {[string match *fet* $kind]} {
+            lappend extra topc [expr {$dir > 0}] botc [expr {$dir < 0}]
+        }
         lassign [generate $kind [concat $params $extra]] def bbox pads
         lassign $bbox bx1 by1 bx2 by2
         set width [expr {$bx2 - $bx1}]
@@ -153,7 +155,7 @@ proc row {devices x y dir side termsvar} {
         lassign [place $def $bbox $llx $lly] ox oy
         set x [expr {$side < 0 ? $llx - $gap : $llx + $width + $gap}]
 
-        # tie, source and drain columns, gate pads
+        # tie, columns or resistor heads, gate pads
         set inner [expr {$side < 0 ? $bx2 : $bx1}]
         set cols {}
         set gates {}
@@ -171,7 +173,11 @@ proc row {devices x y dir side termsvar} {
         }
         set cols [lsort -real -index 0 $cols]
         set exit [expr {$side < 0 ? $bx1 - 0.5 : $bx2 + 0.5}]
-        mos $cols $gates $nets $ox $oy $dir $exit terms
+        if {[string match *res* $kind]} {
+            resistor $cols $nets $ox $oy $dir $exit terms
+        } else {
+            mos $cols $gates $nets $ox $oy $dir $exit terms
+        }
     }
     return $x
 }
@@ -217,6 +223,24 @@ proc mos {cols gates nets ox oy dir exit termsvar} {
     }
     rect metal1 [expr {$ox + $gx1}] [expr {$oy + $y1}] [expr {$ox + $gx2}] [expr {$oy + $y2}]
     lappend terms [list $gate [expr {$ox + $exit}] [expr {$oy + ($y1 + $y2) / 2}] m1]
+}
+
+# one straight segment; the far head is carried out to the side on metal1
+proc resistor {heads nets ox oy dir exit termsvar} {
+    upvar $termsvar terms
+    set heads [lsort -real -index 1 $heads]
+    if {$dir > 0} {
+        lassign [lreverse $heads] near far
+    } else {
+        lassign $heads near far
+    }
+    lassign $near x1 y1 x2 y2
+    set edge [expr {$dir > 0 ? $y2 - 0.2 : $y1 + 0.2}]
+    lappend terms [list [lindex $nets 0] [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $edge}] m1]
+    lassign $far x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    rect metal1 [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y - 0.15}] [expr {$ox + $exit}] [expr {$oy + $y + 0.15}]
+    lappend terms [list [lindex $nets 1] [expr {$ox + $exit}] [expr {$oy + $y}] m1]
 }
 
 #------------------------------------------------------------------------------
@@ -447,15 +471,16 @@ proc hipo {w l nets} {
 }
 
 # The transconductor and its common-mode loop share one row, p side on the
-# left, and each input device is two single fingers in ABBA order. The long
-# resistors lie above the row's channel: each degeneration half across the
-# axis with tailp at its left end, so the tail wiring stays short, and the
-# common-mode pair one each side.
+# left. Each input device is two single fingers in ABBA order. Each
+# degeneration half stands as one straight segment, as in the schematic, one
+# each side of the axis next to the input fingers, so the tail wiring stays
+# short. Drawn in pieces, every extra head would add resistance.
 proc gm {name inp inn outp outn} {
     set t $name.
     set left [list \
         [nmos 8 0.5 1 [list ${t}casp $inn ${t}tailn] _lvt] \
         [nmos 8 0.5 1 [list ${t}casn $inp ${t}tailp] _lvt] \
+        [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]] \
         [nmos 2.2 0.75 10 [list ${t}tailp vbn vss]] \
         [nmos 5 0.25 2 [list $outn vbnc ${t}casn]] \
         [pmos 15 0.75 2 [list $outn vbpc ${t}loadn] _lvt] \
@@ -465,12 +490,14 @@ proc gm {name inp inn outp outn} {
         [nmos 8 1 1 [list ${t}cmc vcm ${t}refp] _lvt] \
         [nmos 2.2 0.75 2 [list ${t}sensep vbn vss]] \
         [nmos 2.2 0.75 2 [list ${t}refp vbn vss]] \
+        [hipo 0.69 75 [list ${t}sensep ${t}refp]] \
         [pmos 6 0.5 1 [list ${t}bleed vbp vdd]] \
         [pmos 6 0.75 1 [list ${t}cmc vbpc ${t}bleed] _lvt] \
     ]
     set right [list \
         [nmos 8 0.5 1 [list ${t}casp $inn ${t}tailn] _lvt] \
         [nmos 8 0.5 1 [list ${t}casn $inp ${t}tailp] _lvt] \
+        [hipo 1.41 85.6 [list ${t}tailn ${t}tailp]] \
         [nmos 2.2 0.75 10 [list ${t}tailn vbn vss]] \
         [nmos 5 0.25 2 [list $outp vbnc ${t}casp]] \
         [pmos 15 0.75 2 [list $outp vbpc ${t}loadp] _lvt] \
@@ -480,16 +507,12 @@ proc gm {name inp inn outp outn} {
         [nmos 8 1 1 [list ${t}cmc vcm ${t}refn] _lvt] \
         [nmos 2.2 0.75 2 [list ${t}sensen vbn vss]] \
         [nmos 2.2 0.75 2 [list ${t}refn vbn vss]] \
+        [hipo 0.69 75 [list ${t}sensen ${t}refn]] \
         [pmos 6 0.5 1 [list ${t}diode ${t}cmc vdd]] \
         [pmos 6 0.75 1 [list ${t}cmc vbpc ${t}diode] _lvt] \
         [pmos 6 0.5 2 [list ${t}sense ${t}sense vdd] _lvt] \
     ]
-    set strips [list \
-        [list [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]]] \
-        [list [hipo 1.41 85.6 [list ${t}tailp ${t}tailn]]] \
-        [list [hipo 0.69 75 [list ${t}sensep ${t}refp]] [hipo 0.69 75 [list ${t}refn ${t}sensen]]] \
-    ]
-    list $left $right $strips
+    list $left $right
 }
 
 # comparator input pair held in reset, drains and tail at vdd
@@ -504,72 +527,6 @@ proc dummy {name inp inn} {
         [pmos 1 0.15 1 [list ${t}tail vss vdd]] \
     ]
     list $left $right
-}
-
-# A resistor turned on its side, its lower edge at y and its inner end (its
-# left end for side +1) at x or further out, its substrate tie on the far side.
-# Its drops come down to the channel from above, so it is moved until none
-# runs within 0.8 um of a drop that reaches higher in the channel. Turned by
-# 90 degrees, a cell point (a, b) lands at (b - y1, x2 - a) from the corner.
-proc lying {device x y side termsvar tracks} {
-    upvar $termsvar terms
-    lassign $device kind params nets
-    lassign [generate $kind [concat $params viagl 100]] def bbox pads
-    lassign $bbox bx1 by1 bx2 by2
-    set length [expr {$by2 - $by1}]
-    set lowest [tcl::mathfunc::min {*}[lmap net [lrange $nets 0 1] {dict get $tracks [lindex $net 0]}] [dict get $tracks [lindex $nets end]]]
-    set ceiling [tcl::mathfunc::max {*}[dict values $tracks]]
-    set taken {}
-    foreach term $terms {
-        lassign $term net tx ty
-        if {$ty > $ceiling || [dict get $tracks $net] >= $lowest} {
-            lappend taken $tx
-        }
-    }
-
-    for {set shift 0} {$shift < 20} {set shift [expr {$shift + 0.25}]} {
-        set llx [expr {$side < 0 ? $x - $shift - $length : $x + $shift}]
-        set heads {}
-        set tie {}
-        foreach pad $pads {
-            lassign [center $pad] a b
-            set py [expr {$y + $bx2 - $a}]
-            if {abs($a - $bx1) < 0.3} {
-                set tie [list [lindex $nets end] [expr {$llx + $length / 2}] $py m1]
-            } else {
-                lappend heads [list [expr {$llx + $b - $by1}] $py]
-            }
-        }
-        set mine [list $tie]
-        foreach head [lsort -real -index 0 $heads] net [lrange $nets 0 1] {
-            lappend mine [list $net {*}$head m1]
-        }
-        set clear 1
-        foreach term $mine {
-            foreach other $taken {
-                if {abs([lindex $term 1] - $other) < 0.8} {
-                    set clear 0
-                }
-            }
-        }
-        if {$clear} {
-            break
-        }
-    }
-    if {!$clear} {
-        error "no room for the drops of a lying $kind"
-    }
-
-    box [um $llx] [um $y] [um $llx] [um $y]
-    getcell $def 90
-    lappend terms {*}$mine
-    return [expr {$bx2 - $bx1}]
-}
-
-proc length {device} {
-    lassign $device kind params
-    lassign [lindex [generate $kind [concat $params viagl 100]] 1] - y1 - y2
-    return [expr {$y2 - $y1}]
 }
 
 proc height {devices} {
@@ -589,50 +546,14 @@ set bandleft 0
 set bandright 0
 set rowterms {}
 foreach sides $bandrows {
-    lassign $sides left right strips
+    lassign $sides left right
     set terms {}
     set top [expr {$y + [height [concat $left $right]] + 1.0}]
     set bandleft [expr {min($bandleft, [row $left -1.0 $top 1 -1 terms])}]
     set bandright [expr {max($bandright, [row $right 1.0 $top 1 1 terms])}]
-    # Nets of the lying resistors take the upper tracks, vss lowest and the
-    # tails on top, so that the tail wiring runs short and away from vss.
-    set upper {vss}
-    foreach strip [lreverse $strips] {
-        foreach device $strip {
-            foreach net [lrange [lindex $device 2] 0 1] {
-                if {[lsearch -exact $upper $net] < 0} {
-                    lappend upper $net
-                }
-            }
-        }
-    }
-    set nets {}
-    foreach net [netsof $terms] {
-        if {[lsearch -exact $upper $net] < 0} {
-            lappend nets $net
-        }
-    }
-    foreach net $upper {
-        if {[lsearch -exact [netsof $terms] $net] >= 0} {
-            lappend nets $net
-        }
-    }
-    set rowtracks [tracks $nets [expr {$top + 0.6}] 1]
-    set y [expr {$top + 1.4 + 0.8 * [llength $nets] + 1.0}]
-    set offset 1.0
-    foreach strip $strips {
-        if {[llength $strip] == 1} {
-            set device [lindex $strip 0]
-            set rise [lying $device [expr {-[length $device] / 2}] $y 1 terms $rowtracks]
-        } else {
-            lassign $strip leftres rightres
-            set rise [lying $leftres [expr {-$offset}] $y -1 terms $rowtracks]
-            set rise [expr {max($rise, [lying $rightres $offset $y 1 terms $rowtracks])}]
-        }
-        set y [expr {$y + $rise + 1.0}]
-    }
-    lappend rowterms [list $terms $rowtracks]
-    set y [expr {$y + 1.0}]
+    set nets [netsof $terms]
+    lappend rowterms [list $terms [tracks $nets [expr {$top + 0.6}] 1]]
+    set y [expr {$top + 1.4 + 0.8 * [llength $nets] + 2.0}]
 }
 set bandtop $y
 

@@ -12,13 +12,14 @@ xg21     vdd vss n1p n1n n2p n2n g21_cmc vbn vbnc vbp vbpc ota
 xg21cmfb vdd vss n2p n2n vcm g21_cmc vbn vbnc vbp vbpc cmfb1
 
 * arrays
-* The drawn core adds about 340 fF of wiring to each node and its transconductor
-* wiring slows Gm by about 5 %. The fixed part drops from 41.5 to 30.25 units so
-* that the extracted core resonates where the schematic did at code 24.
-xc1p n1p vss b0 b1 b2 b3 b4 b5 cap_array nfix=30.25
-xc1n n1n vss b0 b1 b2 b3 b4 b5 cap_array nfix=30.25
-xc2p n2p vss b0 b1 b2 b3 b4 b5 cap_array nfix=30.25
-xc2n n2n vss b0 b1 b2 b3 b4 b5 cap_array nfix=30.25
+* The drawn core adds about 330 fF of wiring to each node, and the wiring inside
+* the transconductors lowers the resonance by about 4 %. The fixed part drops
+* from 41.5 to 30 units so that the extracted core resonates where the
+* schematic did at code 24.
+xc1p n1p vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
+xc1n n1n vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
+xc2p n2p vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
+xc2n n2n vss b0 b1 b2 b3 b4 b5 cap_array nfix=30
 
 * comparator input loads, matching the replica node
 xd1 vdd vss n1p n1n cmp_dummy

@@ -124,8 +124,8 @@ unmet carry their attempts here, numbered.
   segment carries its own head resistance and 0.25 um of extra body, so a half held six heads
   where the schematic has one, about 6 % more resistance and a lower Gm. LVS does not compare
   resistor bodies, so it passed.
-- Fix: every res_high_po in the core is drawn as one straight segment of the schematic length,
-  one half each side of the axis. Without wiring capacitors the extracted core then gives
+- Fix: every res_high_po in the core is drawn as one straight segment of the schematic length.
+  Without wiring capacitors the extracted core then gives
   10.07 MHz (netlist of `build/layout-4`).
 
 ### F15. Wiring capacitance of the drawn core
@@ -133,13 +133,26 @@ unmet carry their attempts here, numbered.
   schematic with its estimated 20 fF wire loads gives 9.98 MHz (`build/layout-9`). With the
   node wiring alone 8.90 MHz, with the transconductors' inner wiring alone 9.63 MHz (netlist
   of `build/layout-4`, run again as in F14).
-- Cause: each node carries 329 to 347 fF of wiring (top-plate straps over the bottom plates, the
+- Cause: each node carries 311 to 347 fF of wiring (top-plate straps over the bottom plates, the
   node tracks along the transconductor rows, the spines) against the 20 fF estimate, and the
   wiring of the tail and cascode nodes slows each transconductor.
 - Fix: the fixed part of each core array is cut to 30 units in `spice/core.spice`, and the
   layout sizes its fixed plates from that value. The extracted core resonates at 9.98 MHz at
-  code 24 and tt (`build/layout-8`), as the schematic did. The replica keeps its own fixed
+  code 24 and tt (`build/layout-28`), as the schematic did. The replica keeps its own fixed
   part and must be trimmed again to the extracted core.
+
+### F16. Lying resistors cost notch depth
+- Seen: with the long resistors laid on their side above the transconductor channels, the core
+  shrank from 101,900 to 71,600 um2, but the notch depth at tt fell from 53.9 dB
+  (`build/layout-12`) to 41.2 dB (`build/layout-18`). With each degeneration half across the
+  axis it came back only to 45.6 dB at tt and 39.7 dB at slow (`build/layout-24`,
+  `build/layout-25`).
+- Cause: the tail nodes carried 46 fF and then 35 fF of wiring, against 28 fF with the
+  resistors standing beside the input fingers. Capacitance on the tails bypasses the
+  degeneration at high frequency, which adds phase lead to Gm and lowers the Q of the
+  resonator.
+- Fix: the resistors stand, one degeneration half each side of the axis. Depth is a binding
+  row and area is only reported, so the larger core is kept.
 
 ## Open
 
