@@ -54,11 +54,12 @@ $(VLSO): $(RTL) $(COSIM)
 #------------------------------------------------------------------------------
 layout: $(GDS)
 
-# Magic exits 0 even when the script stops on an error, so the GDS is checked.
+# Magic exits 0 even when the script stops on an error, so the GDS is checked,
+# and its console reads nothing, which would otherwise wait for input.
 $(GDS): layout/core.tcl spice/core.spice
 	rm -rf $(@D)
 	mkdir -p $(@D)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > $(@D)/magic.log 2>&1
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	test -s $@
 
 # committed picture, made from the GDS
