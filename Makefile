@@ -54,8 +54,8 @@ $(VLSO): $(RTL) $(COSIM)
 #------------------------------------------------------------------------------
 layout: $(GDS)
 
-# Magic exits 0 even when the script stops on an error, so the GDS is checked,
-# and its console reads nothing, which would otherwise wait for input.
+# Magic exits 0 even when the script stops on an error, so the GDS is checked.
+# Its console gets no input, or it would wait at the prompt after an error.
 $(GDS): layout/core.tcl spice/core.spice
 	rm -rf $(@D)
 	mkdir -p $(@D)
