@@ -66,7 +66,7 @@ $(GDS): layout/core.tcl spice/core.spice
 layout-png: doc/core_layout.png
 
 doc/core_layout.png: $(GDS) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 900
+	$(PYTHON_EXE) layout/plot.py $< $@ 700
 
 #------------------------------------------------------------------------------
 # Main job: power up, calibrate and measure at one corner
