@@ -138,8 +138,8 @@ unmet carry their attempts here, numbered.
   wiring of the tail and cascode nodes slows each transconductor.
 - Fix: the fixed part of each core array is cut to 30 units in `spice/core.spice`, and the
   layout sizes its fixed plates from that value. The extracted core resonates at 9.98 MHz at
-  code 24 and tt (`build/layout-28`), as the schematic did. The replica keeps its own fixed
-  part and must be trimmed again to the extracted core.
+  code 24 and tt (`build/layout-28`), as the schematic did, and with the replica as it stands
+  the nodecap bench reads 8.3 fF of mismatch at tt (`build/layout-29`).
 
 ### F16. Lying resistors cost notch depth
 - Seen: with the long resistors laid on their side above the transconductor channels, the core
