@@ -125,8 +125,8 @@ unmet carry their attempts here, numbered.
   where the schematic has one, about 6 % more resistance and a lower Gm. LVS does not compare
   resistor bodies, so it passed.
 - Fix: every res_high_po in the core is drawn as one straight segment of the schematic length.
-  Without wiring capacitors the extracted core then gives
-  10.07 MHz (netlist of `build/layout-4`).
+  Without wiring capacitors the extracted core then gives 10.07 MHz (netlist of
+  `build/layout-4`).
 
 ### F15. Wiring capacitance of the drawn core
 - Seen: core bench at tt, extracted, code 24, fixed part 41.5 units: 8.55 MHz, where the
@@ -143,7 +143,7 @@ unmet carry their attempts here, numbered.
 
 ### F16. Lying resistors cost notch depth
 - Seen: with the long resistors laid on their side above the transconductor channels, the core
-  shrank from 101,900 to 71,600 um2, but the notch depth at tt fell from 53.9 dB
+  shrank from 101,900 to about 70,000 um2, but the notch depth at tt fell from 53.9 dB
   (`build/layout-12`) to 41.2 dB (`build/layout-18`). With each degeneration half across the
   axis it came back only to 45.6 dB at tt and 39.7 dB at slow (`build/layout-24`,
   `build/layout-25`).
