@@ -113,6 +113,47 @@ unmet carry their attempts here, numbered.
 - Cause: the record began while the filter was still settling from the start of the tone.
 - Fix: the coherent record starts 1.9 us after the tone and spans whole periods.
 
+## Drawn core
+
+### F14. Degeneration resistors drawn in pieces
+- Seen: core bench at tt, code 24, on the first extracted core: 8.16 MHz, and 9.61 MHz with
+  every wiring capacitor taken out of the netlist, against 10.08 MHz for the schematic without
+  wire loads. The figures come from the bench deck of `build/layout-8`, run again with ngspice
+  on the netlists that `build/layout-2` and `build/layout-3` hold.
+- Cause: each degeneration half was drawn as three pieces of two segments. Every res_high_po
+  segment carries its own head resistance and 0.25 um of extra body, so a half held six heads
+  where the schematic has one, about 6 % more resistance and a lower Gm. LVS does not compare
+  resistor bodies, so it passed.
+- Fix: every res_high_po in the core is drawn as one straight segment of the schematic length.
+  Without wiring capacitors the extracted core then gives 10.07 MHz (netlist of
+  `build/layout-4`).
+
+### F15. Wiring capacitance of the drawn core
+- Seen: core bench at tt, extracted, code 24, fixed part 41.5 units: 8.55 MHz, where the
+  schematic with its estimated 20 fF wire loads gives 9.98 MHz (`build/layout-9`). With the
+  node wiring alone 8.90 MHz, with the transconductors' inner wiring alone 9.63 MHz (netlist
+  of `build/layout-4`, run again as in F14).
+- Cause: each node carries 311 to 347 fF of wiring (top-plate straps over the bottom plates, the
+  node tracks along the transconductor rows, the spines) against the 20 fF estimate, and the
+  wiring of the tail and cascode nodes slows each transconductor.
+- Fix: the fixed part of each core array is cut to 30 units in `spice/core.spice`, and the
+  layout sizes its fixed plates from that value. The extracted core resonates at 9.98 MHz at
+  code 24 and tt (`build/layout-28`), as the schematic did, and with the replica as it stands
+  the nodecap bench reads 8.3 fF of mismatch at tt (`build/layout-29`).
+
+### F16. Lying resistors cost notch depth
+- Seen: with the long resistors laid on their side above the transconductor channels, the core
+  shrank from 101,900 to about 70,000 um2, but the notch depth at tt fell from 53.9 dB
+  (`build/layout-12`) to 41.2 dB (`build/layout-18`). With each degeneration half across the
+  axis it came back only to 45.6 dB at tt and 39.7 dB at slow (`build/layout-24`,
+  `build/layout-25`).
+- Cause: the tail nodes carried 46 fF and then 35 fF of wiring, against 28 fF with the
+  resistors standing beside the input fingers. Capacitance on the tails bypasses the
+  degeneration at high frequency, which adds phase lead to Gm and lowers the Q of the
+  resonator.
+- Fix: the resistors stand, one degeneration half each side of the axis. Depth is a binding
+  row and area is only reported, so the larger core is kept.
+
 ## Open
 
 ### F13. DC operating point at slow
