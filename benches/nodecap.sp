@@ -18,26 +18,34 @@ rsn vcm inn {rsrc}
 cadp outp 0 {cadc}
 cadn outn 0 {cadc}
 
-* nominal code 24, replica integrating with zero input
+* nominal code 24
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 {vdd}
 vc4 c4 0 {vdd}
 vc5 c5 0 0
+ccmp cmp 0 5f
+
+* The replica is read in the state that sets the code: window open, chop low,
+* gm connected to the array. Its input is held at zero by shorting the Vin taps.
 vrst rep_rst 0 0
 vchop chop 0 0
-vinen inen 0 0
+vinen inen 0 {vdd}
 vstb strobe 0 0
-ccmp cmp 0 5f
+rvin xdut.vinp xdut.vinn 1e-3
 
 xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
 
-* The replica outputs have no differential DC path while integrating. Bench
-* resistors hold them at vcm; a resistor adds only to the real part of the
-* admittance, and the reading takes the imaginary part alone.
-rrp xdut.repp vcm 100k
-rrn xdut.repn vcm 100k
+* The replica outputs have almost no DC path while integrating, so bench
+* resistors hold them at a copy of vcm, which keeps the bench off the vcm
+* divider. A resistor adds only to the real part of the admittance, and the
+* capacitance reading takes the imaginary part alone.
+ehold hold 0 vcm 0 1
+rrp xdut.repp hold {rhold}
+rrn xdut.repn hold {rhold}
+.param rhold=100k
+.csparam rhold={rhold}
 
 * Bench probes: +1 A AC into the p side and -1 A into the n side of one node at a
 * time, with every other filter node shorted differentially by 1 mohm, so that each
@@ -87,6 +95,11 @@ ac lin 1 10Meg 10Meg
 let crep = imag(2 / (v(xdut.repp) - v(xdut.repn))) / w
 set crep_value = $&crep
 
+* replica node conductance near DC, hold resistor taken out
+ac lin 1 1k 1k
+let gout = real(2 / (v(xdut.repp) - v(xdut.repn))) - 1 / rhold
+set gout_value = $&gout
+
 * node 1 one unit up, for the unit step
 alter vc0 dc = $&supply
 alter rs1 = 1e12
@@ -110,11 +123,16 @@ let crep_ff = crep * 1e15
 let unit_ff = unit * 1e15
 let mismatch_signed_ff = mismatch * 1e15
 let mismatch_ff = abs(mismatch) * 1e15
+let trim_units = mismatch / unit
+let gout = $gout_value
+let gout_us = gout * 1e6
 echo "c1_ff = $&c1_ff"
 echo "c2_ff = $&c2_ff"
 echo "crep_ff = $&crep_ff"
 echo "unit_ff = $&unit_ff"
 echo "mismatch_signed_ff = $&mismatch_signed_ff"
 echo "mismatch_ff = $&mismatch_ff"
+echo "trim_units = $&trim_units"
+echo "gout_us = $&gout_us"
 .endc
 .end

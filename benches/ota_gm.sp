@@ -5,14 +5,17 @@ transconductor unit: Gm, compression, HD3, output resistance, phase
 .include spice/bias.spice
 .include spice/ota.spice
 .include spice/cmfb1.spice
+.include spice/refgen.spice
 
 * supplies and bias
 vdd      vdd     0       {vdd}
 vddunit  vdd     vddu    0
 vddcmfb  vdd     vddc    0
 vddload  vdd     vddl    0
+vddref   vdd     vddr    0
 iref     vdd     iref    10u
 xbias    vdd 0 iref vcm vbn vbnc vbp vbpc bias
+xref     vddr 0 vthp vinp vinn vthn refgen
 
 * input drive
 * A copy of vcm keeps the bench from loading the divider.
@@ -37,12 +40,15 @@ cloadn   loadn   0       2p
 .control
 set wr_singlescale
 
-* operating point and supply currents
+* operating point, supply currents and the replica's input
 op
+let vin = v(vinp) - v(vinn)
+let vin_mv = vin*1e3
+let ladder_ratio = (v(vthp) - v(vthn))/vin
 let idd_unit_ua = i(vddunit)*1e6
 let idd_cmfb_ua = i(vddcmfb)*1e6
-let idd_bias_ua = (-i(vdd) - i(vddunit) - i(vddcmfb) - i(vddload))*1e6
-print idd_unit_ua idd_cmfb_ua idd_bias_ua
+let idd_bias_ua = (-i(vdd) - i(vddunit) - i(vddcmfb) - i(vddload) - i(vddref))*1e6
+print idd_unit_ua idd_cmfb_ua idd_bias_ua vin_mv
 
 * small-signal Gm and phase, outputs held so the current is y21
 ac lin 1 1k 1k
@@ -65,15 +71,32 @@ ac lin 1 1k 1k
 let go = real(i(von) - i(vop))
 let ro_gain = ac1.gm_us*1e-6/go
 print ro_gain
+
+* Vth/Vin that the replica needs with this output conductance, against the ladder
+let leak = pi/ro_gain
+let ratio_needed = 2*pi*(exp(leak) - 1)/leak
+let ratio_error_pct = 100*(op1.ladder_ratio/ratio_needed - 1)
+print ratio_needed ratio_error_pct
 alter vop ac = 0
 alter von ac = 0
 
-* large-signal Gm at +-48 mV, offsets cancel in the difference
-dc vip -24m 24m 48m
+* Large-signal Gm at plus and minus the ladder's Vin, the replica's own input at
+* this corner. Offsets cancel in the difference.
+let vip_high = op1.vin/2
+let vip_low = -vip_high
+set vip_low = $&vip_low
+alter vip dc = $&vip_high
+op
 let iout = i(vop) - i(von)
-let gm48_us = (iout[1] - iout[0])/4/48m*1e6
-let compression_pct = 100*(1 - gm48_us/ac1.gm_us)
-print gm48_us compression_pct
+set iout_high = $&iout
+alter vip dc = $vip_low
+op
+let iout = i(vop) - i(von)
+set iout_low = $&iout
+alter vip dc = 0
+let gm_vin_us = ($iout_high - $iout_low)/4/op1.vin*1e6
+let compression_pct = 100*(1 - gm_vin_us/ac1.gm_us)
+print gm_vin_us compression_pct
 
 * saturation margin with the outputs 250 mV and the inputs 40 mV off vcm
 alter vop dc = 0.25

@@ -72,6 +72,7 @@ cwosn nos 0 20f
 
 .save v(p16) v(n16) v(p24) v(n24) v(p32) v(n32) v(q16) v(q24) v(q32)
 + v(xcmp16.ck) v(xcmp24.ck) v(xcmp32.ck) v(vdd) v(pos) v(nos) v(qos) v(xcmpos.ck)
++ v(vthp24) v(vthn24)
 
 .control
 tran 50p 800n
@@ -109,7 +110,11 @@ let d24 = dmv
 let tcmp = (tck-755.05n)*1e9
 let qbit = qv/vsup
 let s24 = -dstart*1e3
+let tap = v(vthp24)-v(vthn24)
+meas tran vtap   find tap at=654.9n
+let precharge_error_mv = (dstart+vtap)*1e3
 echo "ramp_mv_code24 = $&r24"
+echo "precharge_error_mv_code24 = $&precharge_error_mv"
 echo "dstrobe_mv_code24 = $&dmv"
 echo "tsample_ns_code24 = $&tcmp"
 echo "cmp_code24 = $&qbit"

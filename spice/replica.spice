@@ -2,13 +2,15 @@
 * replica.spice  Replica integrator for the array calibration
 *------------------------------------------------------------------------------
 * nfix sets the fixed part of both replica arrays. It is trimmed with the nodecap
-* bench so that the replica node matches the geometric mean of core nodes 1 and 2
-* (the notch rests on sqrt(C1 C2)), less the half unit that the core carries.
-* The core nodes carry more gate capacitance and the replica more MIM, so the
-* match moves with the corners; 42.6 gives the least worst case of the three
-* (-6.3 fF at tt, +6.7 fF at slow, +1.5 fF at fast). The value is a global
-* parameter so that bench copies of this level take the same trim.
-.param replica_nfix = 42.6
+* bench, which reads the replica node integrating (window open, gm connected),
+* so that it matches the geometric mean of core nodes 1 and 2 (the notch rests
+* on sqrt(C1 C2)), less the half unit that the core carries. The core nodes
+* carry more gate capacitance and the replica more MIM, so the match moves with
+* the corners; 41.75 gives the least worst case of the three (-6.0 fF at tt,
+* +5.7 fF at slow, -0.6 fF at fast, schematic). The value is one global
+* parameter, so bench copies of this level take the same trim and a new core
+* view is re-trimmed here alone.
+.param replica_nfix = 41.75
 .subckt replica vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
 + outp outn vcm vbn vbnc vbp vbpc nfix={replica_nfix}
 

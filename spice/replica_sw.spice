@@ -103,17 +103,17 @@ xips2p  swfb    swpb    vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 * 27 ns at slow and 1.55 V, and the last bit's remainder moved the code.
 * array precharge
 xtppn   outp    rst     vthn    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtppp   outp    rstb    vthn    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtppp   outp    rstb    vthn    vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtpnn   outn    rst     vthp    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtpnp   outn    rstb    vthp    vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtpnp   outn    rstb    vthp    vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Half-size dummies, clocked in antiphase, take back the channel charge that
 * the precharge gates release, which would differ between the two sides.
 * precharge charge dummies
 xdppn   outp    rstb    outp    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdppp   outp    rst     outp    vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdppp   outp    rst     outp    vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdpnn   outn    rstb    outn    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdpnp   outn    rst     outn    vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdpnp   outn    rst     outn    vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * The gm outputs are precharged apart from the array and neither output phase
 * is on during reset, so the gm offset current reaches only the ladder taps,
