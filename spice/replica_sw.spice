@@ -96,11 +96,12 @@ xips2n  swfb    swpb    vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14
 xips2p  swfb    swpb    vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Low-threshold gates because regular ones barely conduct at mid-rail at slow
-* (1.62 V, -40 C). L = 0.35 um, the shortest low-threshold pfet, gives about
-* 2 kohm at slow and 1.55 V, so with the ladder taps (2.3 kohm) the array
-* precharges with a time constant near 11 ns, and the 85 ns of precharge leave
-* under 0.5 mV of the last bit. With 4/0.5 and 10/0.5 the time constant was
-* 27 ns at slow and 1.55 V, and the last bit's remainder moved the code.
+* (1.62 V, -40 C), at L = 0.35 um, the shortest low-threshold pfet. With 4/0.5
+* and 10/0.5 the array precharged with a 27 ns time constant at slow and 1.55 V,
+* and the last bit's remainder moved the code. The pfets are 10 um, not 20: the
+* wider ones added 23 fF to the replica node at tt and fast but 12 fF at slow,
+* which spread the node match over the corners. The remainder is then 0.56 mV
+* at slow (code 24, against a 264 mV threshold).
 * array precharge
 xtppn   outp    rst     vthn    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtppp   outp    rstb    vthn    vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -16,7 +16,8 @@ unmet carry their attempts here, numbered.
   CMFB inputs, node 2 one of each. The fixed part had been sized by hand from estimates.
 - Fix: the replica's fixed part is trimmed with the nodecap bench. After the precharge switches
   grew (F4), 42.6 units gives the least worst case of the three corners: -6.3 fF at tt, +6.7 fF
-  at slow, +1.5 fF at fast (nodecap bench at each corner).
+  at slow, +1.5 fF at fast (nodecap bench at each corner). F3 re-trims it with the node read
+  integrating.
 - Open: the trim is in MIM, while most of the difference is gate capacitance, so the match
   moves with the corners. Dummy unit inputs on node 2 and the replica, as the second review
   suggests, would track better; not built.
@@ -33,18 +34,34 @@ unmet carry their attempts here, numbered.
 - Fix: a reset switch takes the tail to vdd with the drains, and the core dummies hold their
   tail the same way. Strobed and idle comparators then give the same ramp (287.9 and 288.0 mV).
 
-### F3. Reference ratio against the replica's real ramp
-- Seen: after F1, F2 and F4 the SAR still settled high at every corner: notch 10.14 MHz
-  (code 20) at tt, 10.30 MHz (code 11) at slow, 10.15 MHz (code 34) at fast (notch bench, each
-  corner). The replica deck showed its ramp 0.5 % short of 2 Gm Vin T / C at tt; the core
-  needed a code 0.8 to 1 unit above the replica's crossing.
-- Cause: the replica's effective window is a little shorter than two clock periods (the edges
-  of the input and output windows, the precharge remainder of F4), and the core, which sees
-  none of this, sets the notch by Gm / sqrt(C1 C2).
-- Fix: the ladder's Vth/Vin is lowered from 44/7 to 43.5/7 (1.1 %), by making the quarter
-  units beside the input four units in parallel. Notch bench after the fix: 10.14 MHz (code
-  20, replica crossing at 20.93, so the code sits at the bottom of its LSB) at tt, 10.14 MHz at
-  slow, 10.04 MHz at fast.
+### F3. Replica node read with its window shut, and a ladder ratio fitted to hide it (R3-1)
+- Seen: after F1, F2 and F4 the SAR settled high at every corner. With the 44/7 ladder the
+  notch was 1.1 to 1.5 % high at tt and fast and 3 % high at slow; with the ladder cut to
+  43.5/7 it was 10.14 MHz at tt (code 20), 10.14 MHz at slow and 10.04 MHz at fast (notch
+  bench, each corner, stage 1).
+- Cause: the nodecap bench read the replica node with inen low, so the replica gm's output,
+  its CMFB's sense gates and the output switches, which join the node only while the window is
+  open, were not in the reading. The nodecap deck at tt with the stage-1 replica (nfix 42.6,
+  20 um precharge pfets) reads 2079 fF with inen low and 2125 fF integrating (inen high, chop
+  low, Vin taps shorted), so the replica was 52 fF heavy against sqrt(C1 C2) less half a unit
+  while the row read -6 fF. A heavy replica ramps slowly and the SAR stops at a small code. The
+  gm's output conductance also leaks the array over the window: the ota_gm bench gives
+  A = Gm/g = 357 to 369 over the corners (0.17 to 0.18 uS a side, the same as the nodecap
+  bench reads on the replica node), which asks for Vth/Vin 0.43 % above 2 pi. The 43.5/7 ratio
+  hid both at one corner.
+- Fix: the nodecap bench reads the replica integrating, with its outputs held through 100 kohm
+  to a copy of vcm. The 20 um precharge pfets put 23 fF on the replica node at tt and fast but
+  12 fF at slow, which spread the match over the corners by 22 fF, so they are halved (10/0.35,
+  dummies 5/0.35). nfix is re-trimmed to 41.75 (node_match -6.0 fF at tt, +5.7 fF at slow,
+  -0.6 fF at fast; `signoff sim signoff/notch.toml nodecap --corner C --samples 0`,
+  runs replica-1, replica-13 and replica-14). The ladder returns to the ratio of
+  its equation, 44.167/7 (written once in refgen.spice). The precharge remainder at slow with
+  the smaller pfets is -0.56 mV at code 24 (replica bench, run replica-29).
+- Result: notch bench, `--samples 0`, schematic: tt code 21, 10.003 MHz, rej_10m 62.2 dB
+  (replica-23); slow code 12, 10.137 MHz, 34.8 dB (replica-26); fast code 36, 9.931 MHz,
+  40.8 dB (replica-28). Interpolating 1/f between the code found and the mid code, the core's
+  10 MHz code is 21.02 at tt, 12.85 at slow and 35.37 at fast, so tt sits at its rounding point
+  and slow and fast do not.
 
 ### F4. Precharge remainder at slow and low supply
 - Seen: at slow and 1.55 V the SAR settled at code 16 (9.84 MHz) while the replica deck put
@@ -53,7 +70,7 @@ unmet carry their attempts here, numbered.
   slow and 1.55 V. With the ladder taps the array precharged with a 27 ns time constant, and
   the 85 ns of precharge left 11.6 mV of the previous bit in the next one (5.3 mV at 1.62 V).
 - Fix: 8/0.35 and 20/0.35 switches, half-size dummies to match. At slow and 1.55 V the code is
-  now 13 (10.30 MHz), against 11 to 12 at 1.62 V.
+  now 13 (10.30 MHz), against 11 to 12 at 1.62 V. F3 later halves the pfets to 10/0.35.
 
 ### F5. nodecap bench read nonsense at slow
 - Seen: unit capacitance of -602 fF and node 1 at 3088 fF at slow.
