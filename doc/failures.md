@@ -91,6 +91,34 @@ unmet carry their attempts here, numbered.
   and stay on the pending list until a background recalibration (the core's own code register
   stepped by one unit at most from the replica) is built.
 
+### F14. Unit compression over its limit at the ladder's Vin at fast (row gm_compression)
+- Seen: with the ota_gm bench reading compression at the Vin that the ladder gives at each
+  corner, fast read 0.201 % (limit 0.2) at Vin = 52.5 mV; tt read 0.128 % at 47.7 mV.
+- Cause: Vth, and Vin with it, is a fixed share of vdd, so Vin is 10 % larger at 1.98 V than at
+  1.8 V, and compression grows with the square of Vin.
+- Fix: the ladder's end resistors go from 28.45 to 29.6 um, which lowers Vth to 292 mV at tt
+  and leaves Vth/Vin alone. Vin is 46.2 mV at tt, 41.7 mV at slow and 50.8 mV at fast, and
+  compression 0.120 %, 0.052 % and 0.189 % (ota_gm bench, runs replica-20, replica-31 and
+  replica-19).
+
+### F15. Calibrated notch spread over the corners (aim of 1 % and 35 dB at 10 MHz)
+- Seen: after F3 the code sits at its rounding point at tt but not at slow or fast: 10.137 MHz
+  and rej_10m 34.8 dB at slow, 9.931 MHz and 40.8 dB at fast (notch bench, runs replica-26 and
+  replica-28). The replica bench puts the replica's crossing at code 21.70 at tt, 12.59 at slow
+  and 36.43 at fast (runs replica-4, replica-29 and replica-30), against 21.52, 13.35 and 35.87
+  for rounding onto the core's 10 MHz code.
+- Cause, as far as simulated: the replica's ramp at code 24 against the output-conductance
+  equation with T = 100 ns and the node capacitance of the nodecap bench is 0.75 % long at tt,
+  0.55 % long at fast and 1.0 % short at slow. Two replica effects that the core does not have
+  were measured at tt and slow with copies of the replica deck. The gm input, integrated over
+  the window, gives 99.33 ns at tt and 99.11 ns at slow, because the input settles through its
+  switches at the chop. At the chop the gm output nodes are swapped between the array sides, and
+  their charge steps the array toward zero: with Vin shorted the step was 3.9 % of the array
+  voltage at tt and 3.3 % at slow, about 2 % of Vth at the crossing code. Together these move
+  slow against tt by about 0.5 %, so about 1.2 % of the spread is still unexplained.
+- Fix: none yet. Lowering the gm output node capacitance, or taking the swap's charge out, would
+  shrink the largest term; the node match and the ladder were left at their own equations.
+
 ## Power-up harness and benches
 
 ### F7. Reference current source at 0 V supply
