@@ -31,7 +31,7 @@ w0 T = 2 pi.
                +------------------------------|--------------------------------+
                                               | code[5:0]
   clk 20 MHz --> notch_cal (SAR) <-- cmp -- strongarm <-- replica (gm1, arrays, chop)
-  rst_n      -->  rep_rst inen chop strobe done          <-- refgen (Vth/Vin = 44/7)
+  rst_n      -->  rep_rst inen chop strobe done          <-- refgen (Vth/Vin = 44.167/7)
   iref 10 uA --> bias (vbn vbnc vbp vbpc, vcm = vdd/2)
 ```
 
