@@ -105,7 +105,7 @@ unmet carry their attempts here, numbered.
 - Seen: after F3 the code sits at its rounding point at tt but not at slow or fast: 10.137 MHz
   and rej_10m 34.8 dB at slow, 9.931 MHz and 40.8 dB at fast (notch bench, runs replica-26 and
   replica-28). The replica bench puts the replica's crossing at code 21.70 at tt, 12.59 at slow
-  and 36.43 at fast (runs replica-4, replica-29 and replica-30), against 21.52, 13.35 and 35.87
+  and 36.43 at fast (runs replica-35, replica-29 and replica-30), against 21.52, 13.35 and 35.87
   for rounding onto the core's 10 MHz code.
 - Cause, as far as simulated: the replica's ramp at code 24 against the output-conductance
   equation with T = 100 ns and the node capacitance of the nodecap bench is 0.75 % long at tt,
@@ -116,8 +116,15 @@ unmet carry their attempts here, numbered.
   their charge steps the array toward zero: with Vin shorted the step was 3.9 % of the array
   voltage at tt and 3.3 % at slow, about 2 % of Vth at the crossing code. Together these move
   slow against tt by about 0.5 %, so about 1.2 % of the spread is still unexplained.
+- Over the mismatch set (notch bench at tt and 1.62 V, 40 samples, run replica-34) the notch is
+  9.84 to 10.24 MHz with a mean of 9.996 MHz and a sigma of 0.084 MHz (0.84 %), and rej_10m is
+  30.5 dB at worst (sample 14, code 21, 10.236 MHz); four samples keep less than 35 dB. The
+  rounding alone gives about 0.4 % sigma, so the random replica-to-core error is near 0.75 %
+  sigma, more than twice the 1 % at 3 sigma of the budget.
 - Fix: none yet. Lowering the gm output node capacitance, or taking the swap's charge out, would
-  shrink the largest term; the node match and the ladder were left at their own equations.
+  shrink the largest systematic term; the node match and the ladder were left at their own
+  equations. The random part needs its own budget check (replica-to-core Gm and comparator
+  offset, sample by sample).
 
 ## Power-up harness and benches
 
