@@ -54,7 +54,7 @@ unmet carry their attempts here, numbered.
   12 fF at slow, which spread the match over the corners by 22 fF, so they are halved (10/0.35,
   dummies 5/0.35). nfix is re-trimmed to 41.75 (node_match -6.0 fF at tt, +5.7 fF at slow,
   -0.6 fF at fast; `signoff sim signoff/notch.toml nodecap --corner C --samples 0`,
-  runs replica-1, replica-13 and replica-14). The ladder returns to the ratio of
+  runs replica-32, replica-36 and replica-37). The ladder returns to the ratio of
   its equation, 44.167/7 (written once in refgen.spice). The precharge remainder at slow with
   the smaller pfets is -0.56 mV at code 24 (replica bench, run replica-29).
 - Result: notch bench, `--samples 0`, schematic: tt code 21, 10.003 MHz, rej_10m 62.2 dB
