@@ -25,8 +25,8 @@ xrep16 vdd 0 lo lo lo lo hi lo rep_rst chop inen vthp16 vinp16 vinn16 vthn16
 + p16 n16 vcm vbn vbnc vbp vbpc replica
 xds16  vdd 0 strobe stb16 dbuf
 xcmp16 vdd 0 p16 n16 stb16 q16 strongarm
-cw16p p16 0 20f
-cw16n n16 0 20f
+cw16p p16 0 {replica_wire}
+cw16n n16 0 {replica_wire}
 
 * code 24
 xref24 vdd 0 vthp24 vinp24 vinn24 vthn24 refgen
@@ -34,8 +34,8 @@ xrep24 vdd 0 lo lo lo hi hi lo rep_rst chop inen vthp24 vinp24 vinn24 vthn24
 + p24 n24 vcm vbn vbnc vbp vbpc replica
 xds24  vdd 0 strobe stb24 dbuf
 xcmp24 vdd 0 p24 n24 stb24 q24 strongarm
-cw24p p24 0 20f
-cw24n n24 0 20f
+cw24p p24 0 {replica_wire}
+cw24n n24 0 {replica_wire}
 
 * code 32
 xref32 vdd 0 vthp32 vinp32 vinn32 vthn32 refgen
@@ -43,8 +43,8 @@ xrep32 vdd 0 lo lo lo lo lo hi rep_rst chop inen vthp32 vinp32 vinn32 vthn32
 + p32 n32 vcm vbn vbnc vbp vbpc replica
 xds32  vdd 0 strobe stb32 dbuf
 xcmp32 vdd 0 p32 n32 stb32 q32 strongarm
-cw32p p32 0 20f
-cw32n n32 0 20f
+cw32p p32 0 {replica_wire}
+cw32n n32 0 {replica_wire}
 
 * code 24 with a deliberate 5 mV gm input offset, in a testbench copy of the
 * replica level, to show that the chopped window cancels it
@@ -67,8 +67,8 @@ xrepos vdd 0 lo lo lo hi hi lo rep_rst chop inen vthpos vinpos vinnos vthnos
 + pos nos vcm vbn vbnc vbp vbpc replica_offset
 xdsos  vdd 0 strobe stbos dbuf
 xcmpos vdd 0 pos nos stbos qos strongarm
-cwosp pos 0 20f
-cwosn nos 0 20f
+cwosp pos 0 {replica_wire}
+cwosn nos 0 {replica_wire}
 
 .save v(p16) v(n16) v(p24) v(n24) v(p32) v(n32) v(q16) v(q24) v(q32)
 + v(xcmp16.ck) v(xcmp24.ck) v(xcmp32.ck) v(vdd) v(pos) v(nos) v(qos) v(xcmpos.ck)

@@ -44,6 +44,6 @@ cwr2 rb2 vss 10f
 cwr3 rb3 vss 10f
 cwr4 rb4 vss 10f
 cwr5 rb5 vss 10f
-cwrp repp vss 20f
-cwrn repn vss 20f
+cwrp repp vss {replica_wire}
+cwrn repn vss {replica_wire}
 .ends notch

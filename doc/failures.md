@@ -167,7 +167,7 @@ unmet carry their attempts here, numbered.
 
 ## Drawn core
 
-### F14. Degeneration resistors drawn in pieces
+### F16. Degeneration resistors drawn in pieces
 - Seen: core bench at tt, code 24, on the first extracted core: 8.16 MHz, and 9.61 MHz with
   every wiring capacitor taken out of the netlist, against 10.08 MHz for the schematic without
   wire loads. The figures come from the bench deck of `build/layout-8`, run again with ngspice
@@ -180,11 +180,11 @@ unmet carry their attempts here, numbered.
   Without wiring capacitors the extracted core then gives 10.07 MHz (netlist of
   `build/layout-4`).
 
-### F15. Wiring capacitance of the drawn core
+### F17. Wiring capacitance of the drawn core
 - Seen: core bench at tt, extracted, code 24, fixed part 41.5 units: 8.55 MHz, where the
   schematic with its estimated 20 fF wire loads gives 9.98 MHz (`build/layout-9`). With the
   node wiring alone 8.90 MHz, with the transconductors' inner wiring alone 9.63 MHz (netlist
-  of `build/layout-4`, run again as in F14).
+  of `build/layout-4`, run again as in F16).
 - Cause: each node carries 311 to 347 fF of wiring (top-plate straps over the bottom plates, the
   node tracks along the transconductor rows, the spines) against the 20 fF estimate, and the
   wiring of the tail and cascode nodes slows each transconductor.
@@ -193,7 +193,7 @@ unmet carry their attempts here, numbered.
   code 24 and tt (`build/layout-28`), as the schematic did, and with the replica as it stands
   the nodecap bench reads 8.3 fF of mismatch at tt (`build/layout-29`).
 
-### F16. Lying resistors cost notch depth
+### F18. Lying resistors cost notch depth
 - Seen: with the long resistors laid on their side above the transconductor channels, the core
   shrank from 101,900 to about 70,000 um2, but the notch depth at tt fell from 53.9 dB
   (`build/layout-12`) to 41.2 dB (`build/layout-18`). With each degeneration half across the
