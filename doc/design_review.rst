@@ -98,10 +98,8 @@ outcome.
        so a part calibrated cold drifts out of the 9.5 to 10.5 MHz window when hot, and the
        other way round; every row calibrates at its own temperature and passes.
      - High
-     - Not built. Background recalibration (the core's own code register, stepped by one unit
-       at most from a replica run) is a later mode of the plan; the rows stay pending.
-     - Project rows drift_cold and drift_hot: the notch bench calibrates at the corner's
-       temperature, then takes AC at -40 C and 85 C with the code held
+     - Background tracking after start-up, built at the review of the first cut (R3-3).
+     - Rows drift_cold and drift_hot of the track bench, at every corner (see R3-3)
    * - R2-2
      - Core nodes 1 and 2 carry different loads (about 155 fF apart at tt), so a replica that
        copies one node misses the other by about 1.5 %.
@@ -133,3 +131,47 @@ outcome.
      - notch bench (calibration through the controller); replica block bench with a 5 mV gm
        input offset (row chop_residue); chop and inen checked edge by edge in Icarus (row
        cal_sequence); the logic bench around the model comes in stage 3
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed by reading its netlists, benches and measurement code, by three short
+block simulations and by one notch run at tt with its 40 samples. Three cases came out of it, and
+each is fixed in the second stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The nodecap bench read the replica node with its window shut, so the replica gm's output
+       capacitance, its CMFB sense gates and the output switch channels were missing (2079 fF
+       read against 2125 fF integrating at tt, code 24), and the gm's output conductance
+       lengthened the ramp by about 0.5 %. A ladder of 43.5/7 hid both, so every corner landed
+       1 to 1.4 % high and the worst mismatch sample kept 30.4 dB at 10.000 MHz.
+     - High
+     - The replica node is read integrating (window open, chop low, Vin taps shorted, outputs
+       held by their own source), the replica's fixed part is trimmed to it, and the ladder
+       returns to the ratio of its equation, which carries the gm's output conductance.
+     - Row node_match read integrating at every corner; rows fnotch, fnotch_mm and rej_10m
+   * - R3-2
+     - The startup row was sampled 2 us after the ramp, after the MSB strobe, and compared node
+       common modes with vcm alone, so a vcm or bias line still moving passed.
+     - Medium
+     - The row samples at the first fall of rep_rst, before the MSB window, and adds vcm
+       against vdd/2, the replica's precharge against -Vth and the bias lines.
+     - Row startup at every corner
+   * - R3-3
+     - The code was held after start-up. Cooled to -40 C the 40 samples at tt moved to 10.51 to
+       10.98 MHz, warmed to 85 C to 9.33 to 9.63 MHz (18.6 dB left at 10.000 MHz).
+     - High
+     - Separate core and replica code buses, background tracking with a one-unit dead band,
+       and a manual code for bring-up.
+     - Rows drift_cold, drift_hot, track_walk and cal_spur of the track bench at every corner;
+       tracking and override edge by edge in Icarus (row cal_sequence); a temperature ramp
+       through the model in stage 3

@@ -126,6 +126,21 @@ unmet carry their attempts here, numbered.
   equations. The random part needs its own budget check (replica-to-core Gm and comparator
   offset, sample by sample).
 
+### F19. Replica trimmed to the schematic core, run against the extracted core
+- Seen: nodecap bench with the extracted core and the replica as trimmed to the schematic (fixed
+  part 41.75 units, 20 fF of estimated wiring a node): node_match -8.0 fF at tt, -35.2 fF at slow
+  and +34.1 fF at fast (`signoff sim signoff/notch.toml nodecap --corner tt,slow,fast
+  --samples 0`, extracted core).
+- Cause: the drawn core carries about 320 fF of wiring a node, which keeps its value at every
+  cap corner, and only 30 MIM units of fixed part. The replica stood in for that wiring with
+  about twelve more MIM units, which grow and shrink by 11.5 % at the cap corners.
+- Fix: the replica's fixed part is 31.66 units and its estimated node wiring 295.5 fF, the pair
+  with the least worst case over the three corners. The same command then gives -4.3, +4.4 and
+  +4.2 fF, and the notch bench at tt, slow and fast lands at 9.946, 10.025 and 10.018 MHz with
+  rej_10m of 42.8, 42.4 and 50.8 dB (`signoff sim signoff/notch.toml notch --corner
+  tt,slow,fast --samples 0`, extracted core). The wiring estimate stands until the replica is
+  drawn.
+
 ## Power-up harness and benches
 
 ### F7. Reference current source at 0 V supply
