@@ -22,7 +22,8 @@ rsn sn inn {rsrc}
 cadp outp 0 {cadc}
 cadn outn 0 {cadc}
 
-xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
+xdut vdd 0 inp inn outp outn iref vcm core0 core1 core2 core3 core4 core5
++ rep0 rep1 rep2 rep3 rep4 rep5 rep_rst chop inen strobe cmp notch
 
 *------------------------------------------------------------------------------
 * Clock and reset
@@ -30,19 +31,31 @@ xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rs
 vclk clk 0 pulse(0 {vdd} {0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
 vrstn rst_n 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
 
+* Mode inputs: tracking on, manual code off
+vtrack track_en 0 {vdd}
+vovr   ovr_en   0 0
+vovr5  ovr5     0 0
+vovr4  ovr4     0 0
+vovr3  ovr3     0 0
+vovr2  ovr2     0 0
+vovr1  ovr1     0 0
+vovr0  ovr0     0 0
+
 *------------------------------------------------------------------------------
 * Controller (Verilator build, which starts again for each analysis)
 *------------------------------------------------------------------------------
-ain [clk rst_n cmp] [d_clk d_rst_n d_cmp] to_logic
-acal [d_clk d_rst_n d_cmp]
-+ [k_c5 k_c4 k_c3 k_c2 k_c1 k_c0 k_rep_rst k_chop k_inen k_strobe k_done] notch_cal
+ain [clk rst_n cmp track_en ovr_en ovr5 ovr4 ovr3 ovr2 ovr1 ovr0]
++ [d_clk d_rst_n d_cmp d_track_en d_ovr_en d_ovr5 d_ovr4 d_ovr3 d_ovr2 d_ovr1 d_ovr0] to_logic
+acal [d_clk d_rst_n d_cmp d_track_en d_ovr_en d_ovr5 d_ovr4 d_ovr3 d_ovr2 d_ovr1 d_ovr0]
++ [k_core5 k_core4 k_core3 k_core2 k_core1 k_core0 k_rep5 k_rep4 k_rep3 k_rep2 k_rep1 k_rep0
++ k_rep_rst k_chop k_inen k_strobe k_done] notch_cal
 .model notch_cal d_cosim(simulation="$ROOT/build/rtl/notch_cal_cosim.so"
 + delay=100p queue_size=128 irreversible=1)
 
 * Hold levels for an AC analysis after the transient
-* d_cosim drives every output low at an operating point, so the found code and
+* d_cosim drives every output low at an operating point, so the core code and
 * rep_rst are set here with alter once the transient is over. Each output passes
-* one OR gate, so every window edge keeps the same delay.
+* one OR gate, so every window edge and code bit keeps the same delay.
 vh5 h5 0 0
 vh4 h4 0 0
 vh3 h3 0 0
@@ -52,19 +65,27 @@ vh0 h0 0 0
 vhrst hrst 0 0
 vlow low 0 0
 ahold [h5 h4 h3 h2 h1 h0 hrst low] [d_h5 d_h4 d_h3 d_h2 d_h1 d_h0 d_hrst d_low] to_logic
-aor5 [k_c5 d_h5] d_c5 merge
-aor4 [k_c4 d_h4] d_c4 merge
-aor3 [k_c3 d_h3] d_c3 merge
-aor2 [k_c2 d_h2] d_c2 merge
-aor1 [k_c1 d_h1] d_c1 merge
-aor0 [k_c0 d_h0] d_c0 merge
+aorc5 [k_core5 d_h5] d_core5 merge
+aorc4 [k_core4 d_h4] d_core4 merge
+aorc3 [k_core3 d_h3] d_core3 merge
+aorc2 [k_core2 d_h2] d_core2 merge
+aorc1 [k_core1 d_h1] d_core1 merge
+aorc0 [k_core0 d_h0] d_core0 merge
+aorr5 [k_rep5 d_low] d_rep5 merge
+aorr4 [k_rep4 d_low] d_rep4 merge
+aorr3 [k_rep3 d_low] d_rep3 merge
+aorr2 [k_rep2 d_low] d_rep2 merge
+aorr1 [k_rep1 d_low] d_rep1 merge
+aorr0 [k_rep0 d_low] d_rep0 merge
 aorrst [k_rep_rst d_hrst] d_rep_rst merge
 aorchop [k_chop d_low] d_chop merge
 aorinen [k_inen d_low] d_inen merge
 aorstrobe [k_strobe d_low] d_strobe merge
 aordone [k_done d_low] d_done merge
-aout [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rep_rst d_chop d_inen d_strobe d_done]
-+ [c5 c4 c3 c2 c1 c0 rep_rst chop inen strobe done] to_analog
+aout [d_core5 d_core4 d_core3 d_core2 d_core1 d_core0 d_rep5 d_rep4 d_rep3 d_rep2 d_rep1 d_rep0
++ d_rep_rst d_chop d_inen d_strobe d_done]
++ [core5 core4 core3 core2 core1 core0 rep5 rep4 rep3 rep2 rep1 rep0
++ rep_rst chop inen strobe done] to_analog
 
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model merge d_or(rise_delay=10p fall_delay=10p input_load=1f)

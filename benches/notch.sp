@@ -12,7 +12,7 @@ vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 
 .control
-save rst_n done c5 c4 c3 c2 c1 c0 outp outn inp inn
+save rst_n done core5 core4 core3 core2 core1 core0 outp outn inp inn
 tran 0.5n $&t_stop 0 2n
 
 *------------------------------------------------------------------------------
@@ -25,12 +25,12 @@ let cal_cycles = floor((t_done - t_release) / t_clock + 0.5)
 echo "cal_cycles = $&cal_cycles"
 
 let last = length(time) - 1
-let b5 = c5[last] gt half
-let b4 = c4[last] gt half
-let b3 = c3[last] gt half
-let b2 = c2[last] gt half
-let b1 = c1[last] gt half
-let b0 = c0[last] gt half
+let b5 = core5[last] gt half
+let b4 = core4[last] gt half
+let b3 = core3[last] gt half
+let b2 = core2[last] gt half
+let b1 = core1[last] gt half
+let b0 = core0[last] gt half
 let code_found = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
 echo "code_found = $&code_found"
 
@@ -79,30 +79,5 @@ let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)
 wrdata ac_mid.txt h_real h_imag
-
-*------------------------------------------------------------------------------
-* AC at the code found, at both ends of the temperature range
-*------------------------------------------------------------------------------
-* The code is frozen after start-up, so these show the drift that a change of
-* die temperature after calibration leaves.
-alter vh5 dc = $hold5
-alter vh4 dc = $hold4
-alter vh3 dc = $hold3
-alter vh2 dc = $hold2
-alter vh1 dc = $hold1
-alter vh0 dc = $hold0
-option temp=-40
-ac dec 400 100k 100Meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let h_real = real(h)
-let h_imag = imag(h)
-wrdata ac_cold.txt h_real h_imag
-
-option temp=85
-ac dec 400 100k 100Meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let h_real = real(h)
-let h_imag = imag(h)
-wrdata ac_hot.txt h_real h_imag
 .endc
 .end

@@ -5,20 +5,24 @@
 
 // d_cosim maps element 0 of each bracketed list to the most significant bit.
 module notch_cal_cosim (
-    input  logic [2:0]  din,
-    output logic [10:0] dout
+    input  logic [10:0] din,
+    output logic [16:0] dout
 );
 
     notch_cal cal (
-        .clk      (din[2]),
-        .rst_n    (din[1]),
-        .cmp      (din[0]),
-        .code     (dout[10:5]),
-        .rep_rst  (dout[4]),
-        .chop     (dout[3]),
-        .inen     (dout[2]),
-        .strobe   (dout[1]),
-        .done     (dout[0])
+        .clk       (din[10]),
+        .rst_n     (din[9]),
+        .cmp       (din[8]),
+        .track_en  (din[7]),
+        .ovr_en    (din[6]),
+        .ovr_code  (din[5:0]),
+        .core_code (dout[16:11]),
+        .rep_code  (dout[10:5]),
+        .rep_rst   (dout[4]),
+        .chop      (dout[3]),
+        .inen      (dout[2]),
+        .strobe    (dout[1]),
+        .done      (dout[0])
     );
 
 endmodule
