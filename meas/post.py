@@ -5,13 +5,23 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .loop import phase_margin
 from .notch import notch_figures
-from .spectrum import harmonic_dbc
-from .wrdata import DataError, read_complex, read_real
+from .spectrum import harmonic_dbc, largest_line_dbc
+from .track import after_start_up, drift_walk, rise_times, walk_errors
+from .wrdata import DataError, read_columns, read_complex, read_real
 
 HD3_FUNDAMENTAL = 1e6
 HD3_CYCLES = 4
+
+# Tracking runs one measurement every four cycles of the 20 MHz clock, so its
+# pattern repeats every pair of measurements.
+TRACK_MEASUREMENT = 4 / 20e6
+TRACK_PAIR = 2 * TRACK_MEASUREMENT
+SPUR_PAIRS = 4
+SPUR_REFERENCE = 75e-3
 
 
 def run_folder():
@@ -25,11 +35,45 @@ def notch(folder):
     figures = notch_figures(*read_complex(folder / "ac_found.txt"))
     precal = notch_figures(*read_complex(folder / "ac_mid.txt"))
     figures["f_precal_mhz"] = precal["fnotch_mhz"]
+    return figures
+
+
+def read_pair(path):
+    """Time and two traces from `wrdata FILE a b`."""
+    data = read_columns(path, 4)
+    if not np.allclose(data[:, 0], data[:, 2]):
+        raise DataError(f"{path}: the two time columns differ")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DataError(f"{path}: time is not increasing")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def track(folder):
+    time, code, done = read_pair(folder / "hold.txt")
+    start_code, hold_steps = after_start_up(time, code, done)
+    figures = {"start_code": start_code, "hold_steps": hold_steps}
+
+    time, code, override = read_pair(folder / "walk.txt")
+    errors = walk_errors(time, code, override, start_code)
     for end in ("cold", "hot"):
+        time, code, override = read_pair(folder / f"{end}_walk.txt")
+        steps, bad = drift_walk(time, code, override, TRACK_PAIR * 1.5)
+        figures[f"{end}_steps"] = steps
+        errors += bad
         drifted = notch_figures(*read_complex(folder / f"ac_{end}.txt"))
         figures[f"fnotch_{end}_mhz"] = drifted["fnotch_mhz"]
-        figures[f"rej_10m_{end}_db"] = drifted["rej_10m_db"]
+    figures["walk_errors"] = errors
     return figures
+
+
+def spur(folder):
+    time, output, strobe = read_pair(folder / "spur.txt")
+    span = SPUR_PAIRS * TRACK_PAIR
+    record = time > time[-1] - span
+    strobes = rise_times(time[record], strobe[record])
+    if len(strobes) != 2 * SPUR_PAIRS:
+        raise DataError(f"{len(strobes)} strobes in the spur record, expected {2 * SPUR_PAIRS}")
+    return {"cal_spur_dbc": largest_line_dbc(time, output, span, SPUR_REFERENCE)}
 
 
 def hd3(folder):
@@ -52,8 +96,9 @@ def cmfb(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("notch", "hd3", "cmfb"):
-        print("usage: python3 -m meas.post notch|hd3|cmfb", file=sys.stderr)
+    benches = {"notch": notch, "hd3": hd3, "track": track, "spur": spur}
+    if len(argv) != 2 or argv[1] not in (*benches, "cmfb"):
+        print("usage: python3 -m meas.post notch|hd3|track|spur|cmfb", file=sys.stderr)
         return 2
     try:
         folder = run_folder()
@@ -61,7 +106,7 @@ def main(argv):
             for name, value in cmfb(folder):
                 print(f"{name} = {value:.6g}")
         else:
-            figures = notch(folder) if argv[1] == "notch" else hd3(folder)
+            figures = benches[argv[1]](folder)
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
     except DataError as error:

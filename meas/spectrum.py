@@ -24,3 +24,18 @@ def harmonic_dbc(time, signal, fundamental, cycles, harmonic=3, samples=4096):
     if carrier == 0:
         raise DataError("no fundamental")
     return 20 * np.log10(abs(spectrum[harmonic * cycles]) / carrier)
+
+
+def largest_line_dbc(time, signal, span, reference_peak, samples=4096):
+    """Largest line of the last `span` seconds, in dB against a sine of `reference_peak`.
+
+    `span` must hold whole periods of every line, so each falls on a bin.
+    The mean is left out.
+    """
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise DataError("record shorter than the requested span")
+    grid = time[-1] - span + np.arange(samples) * span / samples
+    uniform = np.interp(grid, time, signal)
+    spectrum = np.fft.rfft(uniform - uniform.mean())
+    peaks = 2 * np.abs(spectrum[1:samples // 2]) / samples
+    return 20 * np.log10(peaks.max() / reference_peak)

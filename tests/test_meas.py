@@ -9,7 +9,8 @@ import pytest
 from meas import post
 from meas.loop import phase_margin
 from meas.notch import notch_figures
-from meas.spectrum import harmonic_dbc
+from meas.spectrum import harmonic_dbc, largest_line_dbc
+from meas.track import after_start_up, drift_walk, walk_errors
 from meas.wrdata import DataError, read_complex, read_real
 
 CASES = Path(__file__).parent / "cases"
@@ -94,6 +95,122 @@ def test_hd3_record_too_short_fails():
         harmonic_dbc(time, np.sin(2 * np.pi * 1e6 * time), 1e6, 4)
 
 
+# Spur lines
+
+@pytest.mark.parametrize("levels", [(-65.0, -72.0), (-72.0, -65.0)])
+def test_largest_line_in_either_order(levels):
+    time = np.linspace(0, 2.4e-6, 24001)
+    first = 75e-3 * 10 ** (levels[0] / 20) * np.sin(2 * np.pi * 2.5e6 * time + 0.4)
+    second = 75e-3 * 10 ** (levels[1] / 20) * np.sin(2 * np.pi * 5e6 * time)
+    value = largest_line_dbc(time, first + second + 3e-3, 1.6e-6, 75e-3)
+    assert value == pytest.approx(-65.0, abs=0.05)
+
+
+def test_largest_line_record_too_short_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(DataError):
+        largest_line_dbc(time, np.sin(2 * np.pi * 5e6 * time), 1.6e-6, 75e-3)
+
+
+# Tracking traces
+
+def code_trace(changes, stop, first=32):
+    """Code on a 1 ns grid, stepping at each (time, code), with a 1 ns bit-skew glitch before each step."""
+    time = np.arange(0, stop, 1e-9)
+    code = np.full(len(time), float(first))
+    for at, value in changes:
+        code[time >= at] = value
+        code[(time >= at - 1e-9) & (time < at)] = 63 - value
+    return time, code
+
+
+def level_trace(time, highs):
+    """0/1 trace, high over each (start, end)."""
+    level = np.zeros(len(time))
+    for start, end in highs:
+        level[(time >= start) & (time < end)] = 1
+    return level
+
+
+def test_start_up_code_and_hold_steps():
+    time, code = code_trace([(2.9e-6, 20)], 6e-6)
+    done = level_trace(time, [(2.9e-6, 1)])
+    assert after_start_up(time, code, done) == (20, 0)
+    time, code = code_trace([(2.9e-6, 20), (3.7e-6, 21), (4.5e-6, 20)], 6e-6)
+    assert after_start_up(time, code, done) == (20, 2)
+
+
+def test_done_that_never_rises_fails():
+    time, code = code_trace([(2.9e-6, 20)], 6e-6)
+    with pytest.raises(DataError):
+        after_start_up(time, code, np.zeros(len(time)))
+
+
+def walks(down_steps, up_steps, first=(24, 16)):
+    """Two released walks: from first[0] at 3 us, from first[1] at 5.2 us (set at 5 us)."""
+    changes = [(0.2e-6, first[0])]
+    at = 3.4e-6
+    for value in down_steps:
+        changes.append((at, value))
+        at += 0.4e-6
+    changes.append((5.1e-6, first[1]))
+    at = 5.6e-6
+    for value in up_steps:
+        changes.append((at, value))
+        at += 0.4e-6
+    time, code = code_trace(changes, 8.4e-6)
+    override = level_trace(time, [(0, 3e-6), (5e-6, 5.2e-6)])
+    return time, code, override
+
+
+def test_clean_walks_have_no_errors():
+    assert walk_errors(*walks([23, 22, 21, 20], [17, 18, 19, 20]), 20) == 0
+
+
+@pytest.mark.parametrize("down, up, first, errors", [
+    ([22, 21, 20], [17, 18, 19, 20], (24, 16), 1),              # a two-unit step
+    ([23, 22, 21, 20], [17, 18, 19, 20, 21, 22], (24, 16), 1),  # overshoot, two units off
+    ([23, 22, 21, 20], [15, 16, 17, 18, 19, 20], (24, 16), 1),  # one step the wrong way
+    ([23, 22], [17, 18, 19, 20], (24, 16), 1),                  # stops two units off
+    ([22, 21, 20], [17, 18, 19, 20], (23, 16), 1),              # manual code one unit short
+    ([25, 26, 27, 28], [17, 18, 19, 20], (24, 16), 5),          # walks away
+    ([17, 18, 19, 20], [23, 22, 21, 20], (16, 24), 2),          # walks in the other order
+])
+def test_walk_faults_are_counted(down, up, first, errors):
+    assert walk_errors(*walks(down, up, first), 20) == errors
+
+
+def test_walk_count_must_match():
+    time, code, override = walks([23, 22, 21, 20], [17, 18, 19, 20])
+    override[time > 4.9e-6] = 0
+    with pytest.raises(DataError):
+        walk_errors(time, code, override, 20)
+
+
+def drift(values, stop=8e-6):
+    changes = [(0.2e-6, 20)] + [(3.4e-6 + 0.4e-6 * k, value) for k, value in enumerate(values)]
+    time, code = code_trace(changes, stop)
+    return time, code, level_trace(time, [(0, 3e-6)])
+
+
+def test_drift_walk_steps():
+    assert drift_walk(*drift([21, 22, 23, 24, 25]), 0.6e-6) == (5, 0)
+    assert drift_walk(*drift([19, 18, 17]), 0.6e-6) == (-3, 0)
+    assert drift_walk(*drift([21, 22, 21, 22, 23]), 0.6e-6) == (3, 1)
+
+
+def test_drift_walk_still_moving_fails():
+    with pytest.raises(DataError):
+        drift_walk(*drift([21, 22, 23, 24, 25], stop=5.5e-6), 0.6e-6)
+
+
+def test_code_trace_that_is_not_a_code_fails():
+    time, code = code_trace([(2.9e-6, 20)], 6e-6)
+    code[100] = 20.5
+    with pytest.raises(DataError):
+        after_start_up(time, code, level_trace(time, [(2.9e-6, 1)]))
+
+
 # Phase margin
 
 def two_pole_loop(frequency, dc_gain, pole1, pole2):
@@ -164,17 +281,12 @@ def test_post_notch_prints_every_figure(tmp_path, monkeypatch, capsys):
     frequency = sweep()
     write_complex(tmp_path / "ac_found.txt", frequency, biquad(frequency, 10.1e6, 0.6, 60.0))
     write_complex(tmp_path / "ac_mid.txt", frequency, biquad(frequency, 11.3e6, 0.6, 60.0))
-    write_complex(tmp_path / "ac_cold.txt", frequency, biquad(frequency, 10.6e6, 0.6, 60.0))
-    write_complex(tmp_path / "ac_hot.txt", frequency, biquad(frequency, 9.3e6, 0.6, 60.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "notch"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["fnotch_mhz"]) == pytest.approx(10.1, rel=1e-3)
     assert float(printed["f_precal_mhz"]) == pytest.approx(11.3, rel=1e-3)
-    assert float(printed["fnotch_cold_mhz"]) == pytest.approx(10.6, rel=1e-3)
-    assert float(printed["fnotch_hot_mhz"]) == pytest.approx(9.3, rel=1e-3)
-    assert set(printed) == {"fnotch_mhz", "depth_db", "gain_1m_db", "gain_50m_db", "rej_10m_db", "f_precal_mhz",
-                            "fnotch_cold_mhz", "fnotch_hot_mhz", "rej_10m_cold_db", "rej_10m_hot_db"}
+    assert set(printed) == {"fnotch_mhz", "depth_db", "gain_1m_db", "gain_50m_db", "rej_10m_db", "f_precal_mhz"}
 
 
 def test_post_fails_on_a_missing_sweep(tmp_path, monkeypatch):
@@ -194,3 +306,71 @@ def test_real_reader_rejects_time_going_back(tmp_path):
     (tmp_path / "t.txt").write_text("0 1\n2e-9 1\n1e-9 1\n")
     with pytest.raises(DataError):
         read_real(tmp_path / "t.txt")
+
+
+def write_pair(path, time, first, second):
+    np.savetxt(path, np.column_stack([time, first, time, second]), fmt="%.12e")
+
+
+def track_files(folder):
+    time, code = code_trace([(2.9e-6, 20)], 6.1e-6)
+    write_pair(folder / "hold.txt", time, code, level_trace(time, [(2.9e-6, 1)]))
+    write_pair(folder / "walk.txt", *walks([23, 22, 21, 20], [17, 18, 19, 20]))
+    write_pair(folder / "cold_walk.txt", *drift([21, 22, 23, 24, 25]))
+    write_pair(folder / "hot_walk.txt", *drift([19, 18]))
+    frequency = sweep()
+    write_complex(folder / "ac_cold.txt", frequency, biquad(frequency, 10.2e6, 0.6, 60.0))
+    write_complex(folder / "ac_hot.txt", frequency, biquad(frequency, 9.8e6, 0.6, 60.0))
+
+
+def test_post_track_prints_every_figure(tmp_path, monkeypatch, capsys):
+    track_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "track"]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["start_code"] == 20 and printed["hold_steps"] == 0 and printed["walk_errors"] == 0
+    assert printed["cold_steps"] == 5 and printed["hot_steps"] == -2
+    assert printed["fnotch_cold_mhz"] == pytest.approx(10.2, rel=1e-3)
+    assert printed["fnotch_hot_mhz"] == pytest.approx(9.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "hold_garbled"])
+def test_post_track_fails_on_a_bad_run(tmp_path, monkeypatch, fault):
+    track_files(tmp_path)
+    if fault == "missing":
+        (tmp_path / "hot_walk.txt").unlink()
+    if fault == "garbled":
+        (tmp_path / "walk.txt").write_text("0 20 0 1\n1e-9 20 1e-9 x\n2e-9 20 2e-9 1\n")
+    if fault == "hold_garbled":
+        (tmp_path / "hold.txt").write_text((CASES / "garbled_hold.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "track"]) == 1
+
+
+def spur_file(folder, strobes=True):
+    time = np.arange(0, 6.1e-6, 0.25e-9)
+    output = 75e-3 * 10 ** (-68 / 20) * np.sin(2 * np.pi * 2.5e6 * time)
+    output += 75e-3 * 10 ** (-74 / 20) * np.sin(2 * np.pi * 20e6 * time)
+    pulses = [(t, t + 50e-9) for t in np.arange(0.15e-6, 6.1e-6, 0.2e-6)] if strobes else []
+    write_pair(folder / "spur.txt", time, output, level_trace(time, pulses))
+
+
+def test_post_spur_prints_the_largest_line(tmp_path, monkeypatch, capsys):
+    spur_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "spur"]) == 0
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "cal_spur_dbc"
+    assert float(value) == pytest.approx(-68.0, abs=0.05)
+
+
+@pytest.mark.parametrize("fault", ["missing", "no_strobes", "garbled"])
+def test_post_spur_fails_on_a_bad_run(tmp_path, monkeypatch, fault):
+    spur_file(tmp_path, strobes=fault != "no_strobes")
+    if fault == "missing":
+        (tmp_path / "spur.txt").unlink()
+    if fault == "garbled":
+        (tmp_path / "spur.txt").write_text((CASES / "garbled_spur.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "spur"]) == 1
