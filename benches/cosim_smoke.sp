@@ -27,6 +27,8 @@ vrst  rst_n 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 *   0 0 0 0 1 0  walk from 20 to 18, then hold
 *   0 0 0 0  manual code 63 loaded, decisions void
 *   1 1  hold at 63           0 0  step down to 62
+*   0    pair cut short by track_en, decision void
+*   1 1  after the idle slots, step up to 63
 vcmp cmp 0 pwl(0 0
 + {38*tclk}  0      {38*tclk+tedge}  {vdd}
 + {42*tclk}  {vdd}  {42*tclk+tedge}  0
@@ -41,7 +43,8 @@ vcmp cmp 0 pwl(0 0
 + {118*tclk} 0      {118*tclk+tedge} {vdd}
 + {122*tclk} {vdd}  {122*tclk+tedge} 0
 + {138*tclk} 0      {138*tclk+tedge} {vdd}
-+ {146*tclk} {vdd}  {146*tclk+tedge} 0)
++ {146*tclk} {vdd}  {146*tclk+tedge} 0
++ {163*tclk} 0      {163*tclk+tedge} {vdd})
 
 *------------------------------------------------------------------------------
 * Mode inputs
@@ -49,7 +52,9 @@ vcmp cmp 0 pwl(0 0
 * The manual code is 20 (010100) up to 110 tclk and 63 after it. ovr_en is
 * high from 90 to 98 tclk and from 126 to 134 tclk, so each load lands inside
 * a measurement and each release lands just before a decision edge.
-vtrack track_en 0 {vdd}
+* track_en is low from 153 to 158 tclk, so the upper half of a pair is dropped,
+* five edges idle and the measurements start again out of their old phase.
+vtrack track_en 0 pwl(0 {vdd} {153*tclk} {vdd} {153*tclk+tedge} 0 {158*tclk} 0 {158*tclk+tedge} {vdd})
 vovr   ovr_en   0 pwl(0 0 {90*tclk} 0 {90*tclk+tedge} {vdd} {98*tclk} {vdd} {98*tclk+tedge} 0
 +                         {126*tclk} 0 {126*tclk+tedge} {vdd} {134*tclk} {vdd} {134*tclk+tedge} 0)
 vovr5  ovr5     0 pwl(0 0 {110*tclk} 0 {110*tclk+tedge} {vdd})
@@ -81,7 +86,7 @@ acal [clk_d rst_n_d cmp_d track_en_d ovr_en_d ovr5_d ovr4_d ovr3_d ovr2_d ovr1_d
 
 .control
 save clk rst_n k5 k4 k3 k2 k1 k0 r5 r4 r3 r2 r1 r0 rep_rst chop inen strobe done
-let tstop = 156 * tclk
+let tstop = 171 * tclk
 tran 1n $&tstop
 
 * Release and done
@@ -108,10 +113,10 @@ let half    = $threshold
 let step = time[1] - time[0]
 
 * Code changes after start-up, by the sample at which they show
-compose rep_at  values 57 61 69 73 77 81 85 89 93 101 105 109 113 117 121 125 129 149
-compose rep_to  values 41 42 43 41 42 41 42 41 20 21  19  20  18  19  18  19  63  62
-compose core_at values 57 65 73 91 105 113 127 149
-compose core_to values 41 42 41 20 19  18  63  62
+compose rep_at  values 57 61 69 73 77 81 85 89 93 101 105 109 113 117 121 125 129 149 153 154 162
+compose rep_to  values 41 42 43 41 42 41 42 41 20 21  19  20  18  19  18  19  63  62  63  62  63
+compose core_at values 57 65 73 91 105 113 127 149 166
+compose core_to values 41 42 41 20 19  18  63  62  63
 let rep_changes  = length(rep_at)
 let core_changes = length(core_at)
 
@@ -129,7 +134,7 @@ let next_core = 0
 let sequence_errors = 0
 let code_found = -1
 let m = -1
-while m <= 152
+while m <= 168
   let x_rst = 1
   let x_inen = 0
   let x_chop = 0
@@ -165,11 +170,16 @@ while m <= 152
     end
   end
 
-  * Tracking, one measurement every four edges
+  * Tracking, one measurement every four edges, idle while track_en is low
   if m ge 57
     let x_done = 1
-    let p = (m - 58) - 4 * floor((m - 58) / 4)
-    if m ge 58
+    let origin = 58
+    if m ge 159
+      let origin = 159
+    end
+    let p = (m - origin) - 4 * floor((m - origin) / 4)
+    let active = (m ge 58) * ((m lt 154) + (m gt 158))
+    if active gt 0
       if p eq 0
         let x_rst = 0
         let x_inen = 1
