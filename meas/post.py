@@ -57,9 +57,9 @@ def track(folder):
     errors = walk_errors(time, code, override, start_code)
     for end in ("cold", "hot"):
         time, code, override = read_pair(folder / f"{end}_walk.txt")
-        steps, bad = drift_walk(time, code, override, TRACK_PAIR * 1.5)
+        first, steps, bad = drift_walk(time, code, override, TRACK_PAIR * 1.5)
         figures[f"{end}_steps"] = steps
-        errors += bad
+        errors += bad + (first != start_code)
         drifted = notch_figures(*read_complex(folder / f"ac_{end}.txt"))
         figures[f"fnotch_{end}_mhz"] = drifted["fnotch_mhz"]
     figures["walk_errors"] = errors

@@ -104,7 +104,10 @@ def walk_errors(time, code, override, start_code, offsets=(4, -4)):
 
 
 def drift_walk(time, code, override, settle):
-    """Net steps and bad steps of the one walk after a release; it must stand still for `settle` seconds at the end."""
+    """First code, net steps and bad steps of the one walk after a release.
+
+    The code must stand still for `settle` seconds at the end of the run.
+    """
     walks = released_walks(time, code, override)
     if len(walks) != 1:
         raise DataError(f"{len(walks)} walks, expected 1")
@@ -112,4 +115,4 @@ def drift_walk(time, code, override, settle):
     if time[-1] - runs[-1][0] < settle:
         raise DataError("the code was still moving at the end of the run")
     net = runs[-1][1] - runs[0][1]
-    return net, bad_steps(runs, int(np.sign(net)))
+    return runs[0][1], net, bad_steps(runs, int(np.sign(net)))

@@ -194,9 +194,11 @@ def drift(values, stop=8e-6):
 
 
 def test_drift_walk_steps():
-    assert drift_walk(*drift([21, 22, 23, 24, 25]), 0.6e-6) == (5, 0)
-    assert drift_walk(*drift([19, 18, 17]), 0.6e-6) == (-3, 0)
-    assert drift_walk(*drift([21, 22, 21, 22, 23]), 0.6e-6) == (3, 1)
+    assert drift_walk(*drift([21, 22, 23, 24, 25]), 0.6e-6) == (20, 5, 0)
+    assert drift_walk(*drift([19, 18, 17]), 0.6e-6) == (20, -3, 0)
+    assert drift_walk(*drift([21, 22, 21, 22, 23]), 0.6e-6) == (20, 3, 1)
+    assert drift_walk(*drift([]), 0.6e-6) == (20, 0, 0)
+    assert drift_walk(*drift([21]), 0.6e-6) == (20, 1, 0)
 
 
 def test_drift_walk_still_moving_fails():
@@ -333,6 +335,17 @@ def test_post_track_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed["cold_steps"] == 5 and printed["hot_steps"] == -2
     assert printed["fnotch_cold_mhz"] == pytest.approx(10.2, rel=1e-3)
     assert printed["fnotch_hot_mhz"] == pytest.approx(9.8, rel=1e-3)
+
+
+def test_post_track_counts_a_drift_walk_from_the_wrong_code(tmp_path, monkeypatch, capsys):
+    track_files(tmp_path)
+    time, code, override = drift([20, 21, 22])
+    code[time < 3.4e-6] = 19
+    write_pair(tmp_path / "cold_walk.txt", time, code, override)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "track"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["walk_errors"]) == 1
 
 
 @pytest.mark.parametrize("fault", ["missing", "garbled", "hold_garbled"])
