@@ -20,49 +20,55 @@ vrst  rst_n 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 *------------------------------------------------------------------------------
 * Each answer is set half a cycle after its strobe and held to the next.
 * Start-up: 1 for bits 5, 3 and 0 (code 41).
-* Tracking, one answer a measurement from the first after start-up:
-*   1 1  step up to 42        0 0  step down to 41
-*   1 0  hold                 0 1  hold
-*   0 0  manual code 20 loaded, decisions void
-*   0 0 0 0 1 0  walk from 20 to 18, then hold
-*   0 0 0 0  manual code 63 loaded, decisions void
-*   1 1  hold at 63           0 0  step down to 62
-*   0    pair cut short by track_en, decision void
-*   1 1  after the idle slots, step up to 63
+* Tracking, one answer a measurement from the first after start-up, with x
+* for a decision that must be void (first after a core change, or override):
+*   x 1 1  step up to 42      x 0 0  step down to 41
+*   x 1 0  hold               0 1    hold
+*   0 x    manual code 20 loaded
+*   0 0  x 0 0  walk from 20 to 18      x 1 0  hold
+*   0 x    manual code 63 loaded
+*   1 1    hold at 63         0 0    step down to 62
+*   x 0    pair cut short by track_en
+*   1 1    after the idle edges, step up to 63
+* Each x answer is the one that would move the core if the decision counted.
 vcmp cmp 0 pwl(0 0
 + {38*tclk}  0      {38*tclk+tedge}  {vdd}
 + {42*tclk}  {vdd}  {42*tclk+tedge}  0
 + {46*tclk}  0      {46*tclk+tedge}  {vdd}
 + {50*tclk}  {vdd}  {50*tclk+tedge}  0
 + {58*tclk}  0      {58*tclk+tedge}  {vdd}
-+ {70*tclk}  {vdd}  {70*tclk+tedge}  0
-+ {78*tclk}  0      {78*tclk+tedge}  {vdd}
-+ {82*tclk}  {vdd}  {82*tclk+tedge}  0
-+ {90*tclk}  0      {90*tclk+tedge}  {vdd}
++ {74*tclk}  {vdd}  {74*tclk+tedge}  0
++ {86*tclk}  0      {86*tclk+tedge}  {vdd}
 + {94*tclk}  {vdd}  {94*tclk+tedge}  0
-+ {118*tclk} 0      {118*tclk+tedge} {vdd}
-+ {122*tclk} {vdd}  {122*tclk+tedge} 0
-+ {138*tclk} 0      {138*tclk+tedge} {vdd}
-+ {146*tclk} {vdd}  {146*tclk+tedge} 0
-+ {163*tclk} 0      {163*tclk+tedge} {vdd})
++ {102*tclk} 0      {102*tclk+tedge} {vdd}
++ {106*tclk} {vdd}  {106*tclk+tedge} 0
++ {122*tclk} 0      {122*tclk+tedge} {vdd}
++ {126*tclk} {vdd}  {126*tclk+tedge} 0
++ {134*tclk} 0      {134*tclk+tedge} {vdd}
++ {142*tclk} {vdd}  {142*tclk+tedge} 0
++ {154*tclk} 0      {154*tclk+tedge} {vdd}
++ {162*tclk} {vdd}  {162*tclk+tedge} 0
++ {170*tclk} 0      {170*tclk+tedge} {vdd}
++ {174*tclk} {vdd}  {174*tclk+tedge} 0
++ {183*tclk} 0      {183*tclk+tedge} {vdd})
 
 *------------------------------------------------------------------------------
 * Mode inputs
 *------------------------------------------------------------------------------
-* The manual code is 20 (010100) up to 110 tclk and 63 after it. ovr_en is
-* high from 90 to 98 tclk and from 126 to 134 tclk, so each load lands inside
+* The manual code is 20 (010100) up to 144 tclk and 63 after it. ovr_en is
+* high from 105 to 111 tclk and from 146 to 152 tclk, so each load lands inside
 * a measurement and each release lands just before a decision edge.
-* track_en is low from 153 to 158 tclk, so the upper half of a pair is dropped,
+* track_en is low from 173 to 178 tclk, so the upper half of a pair is dropped,
 * five edges idle and the measurements start again out of their old phase.
-vtrack track_en 0 pwl(0 {vdd} {153*tclk} {vdd} {153*tclk+tedge} 0 {158*tclk} 0 {158*tclk+tedge} {vdd})
-vovr   ovr_en   0 pwl(0 0 {90*tclk} 0 {90*tclk+tedge} {vdd} {98*tclk} {vdd} {98*tclk+tedge} 0
-+                         {126*tclk} 0 {126*tclk+tedge} {vdd} {134*tclk} {vdd} {134*tclk+tedge} 0)
-vovr5  ovr5     0 pwl(0 0 {110*tclk} 0 {110*tclk+tedge} {vdd})
+vtrack track_en 0 pwl(0 {vdd} {173*tclk} {vdd} {173*tclk+tedge} 0 {178*tclk} 0 {178*tclk+tedge} {vdd})
+vovr   ovr_en   0 pwl(0 0 {105*tclk} 0 {105*tclk+tedge} {vdd} {111*tclk} {vdd} {111*tclk+tedge} 0
++                         {146*tclk} 0 {146*tclk+tedge} {vdd} {152*tclk} {vdd} {152*tclk+tedge} 0)
+vovr5  ovr5     0 pwl(0 0 {144*tclk} 0 {144*tclk+tedge} {vdd})
 vovr4  ovr4     0 {vdd}
-vovr3  ovr3     0 pwl(0 0 {110*tclk} 0 {110*tclk+tedge} {vdd})
+vovr3  ovr3     0 pwl(0 0 {144*tclk} 0 {144*tclk+tedge} {vdd})
 vovr2  ovr2     0 {vdd}
-vovr1  ovr1     0 pwl(0 0 {110*tclk} 0 {110*tclk+tedge} {vdd})
-vovr0  ovr0     0 pwl(0 0 {110*tclk} 0 {110*tclk+tedge} {vdd})
+vovr1  ovr1     0 pwl(0 0 {144*tclk} 0 {144*tclk+tedge} {vdd})
+vovr0  ovr0     0 pwl(0 0 {144*tclk} 0 {144*tclk+tedge} {vdd})
 
 *------------------------------------------------------------------------------
 * Bridges and controller
@@ -86,7 +92,7 @@ acal [clk_d rst_n_d cmp_d track_en_d ovr_en_d ovr5_d ovr4_d ovr3_d ovr2_d ovr1_d
 
 .control
 save clk rst_n k5 k4 k3 k2 k1 k0 r5 r4 r3 r2 r1 r0 rep_rst chop inen strobe done
-let tstop = 171 * tclk
+let tstop = 191 * tclk
 tran 1n $&tstop
 
 * Release and done
@@ -113,10 +119,10 @@ let half    = $threshold
 let step = time[1] - time[0]
 
 * Code changes after start-up, by the sample at which they show
-compose rep_at  values 57 61 69 73 77 81 85 89 93 101 105 109 113 117 121 125 129 149 153 154 162
-compose rep_to  values 41 42 43 41 42 41 42 41 20 21  19  20  18  19  18  19  63  62  63  62  63
-compose core_at values 57 65 73 91 105 113 127 149 166
-compose core_to values 41 42 41 20 19  18  63  62  63
+compose rep_at  values 57 65 77 81 89 93 97 101 105 109 113 117 125 129 137 141 145 149 165 173 174 182
+compose rep_to  values 41 42 43 41 42 41 42 41  42  20  21  19  20  18  19  18  19  63  62  63  62  63
+compose core_at values 57 69 81 106 117 129 147 165 186
+compose core_to values 41 42 41 20  19  18  63  62  63
 let rep_changes  = length(rep_at)
 let core_changes = length(core_at)
 
@@ -134,7 +140,7 @@ let next_core = 0
 let sequence_errors = 0
 let code_found = -1
 let m = -1
-while m <= 168
+while m <= 188
   let x_rst = 1
   let x_inen = 0
   let x_chop = 0
@@ -174,11 +180,11 @@ while m <= 168
   if m ge 57
     let x_done = 1
     let origin = 58
-    if m ge 159
-      let origin = 159
+    if m ge 179
+      let origin = 179
     end
     let p = (m - origin) - 4 * floor((m - origin) / 4)
-    let active = (m ge 58) * ((m lt 154) + (m gt 158))
+    let active = (m ge 58) * ((m lt 174) + (m gt 178))
     if active gt 0
       if p eq 0
         let x_rst = 0

@@ -31,7 +31,7 @@ xdut vdd 0 inp inn outp outn iref vcm core0 core1 core2 core3 core4 core5
 vclk clk 0 pulse(0 {vdd} {0.5/fclk} {edge} {edge} {0.5/fclk-edge} {1/fclk})
 vrstn rst_n 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
 
-* Mode inputs: tracking on, manual code off
+* Tracking on, manual code off
 vtrack track_en 0 {vdd}
 vovr   ovr_en   0 0
 vovr5  ovr5     0 0

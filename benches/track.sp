@@ -16,17 +16,18 @@ track bench: background tracking after start-up, walks from the manual code and 
 * ends on edge 56. The first tracking decision is taken on edge 60.
 .csparam t_release_later={2.2/fclk}
 
-* Walk run: the manual code is released at 60 cycles, set again at 98 and
-* released at 102. Each walk of four steps takes 32 cycles and one hold pair
-* follows it.
+* A step takes 12 cycles, because the decision after a core change is void.
+* Walk run: the manual code is released at 60 cycles, set again at 110 and
+* released at 114. Each walk of four steps ends by 44 cycles after its
+* release, and a hold decision follows it.
 .csparam t_free_up={60/fclk}
 .csparam t_code_down={70/fclk}
-.csparam t_set_down={98/fclk}
-.csparam t_free_down={102/fclk}
-.csparam t_stop_walk={144/fclk}
+.csparam t_set_down={110/fclk}
+.csparam t_free_down={114/fclk}
+.csparam t_stop_walk={174/fclk}
 
-* Drift runs: released at 60 cycles, room for 13 steps and one hold pair.
-.csparam t_stop_drift={172/fclk}
+* Drift runs: released at 60 cycles, room for 13 steps and a hold decision.
+.csparam t_stop_drift={228/fclk}
 
 * Source at vcm, with no input in the transients
 vsp sp vcm dc 0 ac 0.5

@@ -17,9 +17,11 @@ HD3_FUNDAMENTAL = 1e6
 HD3_CYCLES = 4
 
 # Tracking runs one measurement every four cycles of the 20 MHz clock, so its
-# pattern repeats every pair of measurements.
+# pattern repeats every pair of measurements. A step is one void measurement
+# and a pair, so a code that stands for two pairs has passed a hold decision.
 TRACK_MEASUREMENT = 4 / 20e6
 TRACK_PAIR = 2 * TRACK_MEASUREMENT
+TRACK_SETTLED = 2 * TRACK_PAIR
 SPUR_PAIRS = 4
 SPUR_REFERENCE = 75e-3
 
@@ -57,7 +59,7 @@ def track(folder):
     errors = walk_errors(time, code, override, start_code)
     for end in ("cold", "hot"):
         time, code, override = read_pair(folder / f"{end}_walk.txt")
-        first, steps, bad = drift_walk(time, code, override, TRACK_PAIR * 1.5)
+        first, steps, bad = drift_walk(time, code, override, TRACK_SETTLED)
         figures[f"{end}_steps"] = steps
         errors += bad + (first != start_code)
         drifted = notch_figures(*read_complex(folder / f"ac_{end}.txt"))

@@ -106,13 +106,13 @@ def walk_errors(time, code, override, start_code, offsets=(4, -4)):
 def drift_walk(time, code, override, settle):
     """First code, net steps and bad steps of the one walk after a release.
 
-    The code must stand still for `settle` seconds at the end of the run.
+    A code that has not stood still for `settle` seconds at the end of the
+    run counts as one more bad step.
     """
     walks = released_walks(time, code, override)
     if len(walks) != 1:
         raise DataError(f"{len(walks)} walks, expected 1")
     runs = walks[0]
-    if time[-1] - runs[-1][0] < settle:
-        raise DataError("the code was still moving at the end of the run")
     net = runs[-1][1] - runs[0][1]
-    return runs[0][1], net, bad_steps(runs, int(np.sign(net)))
+    moving = time[-1] - runs[-1][0] < settle
+    return runs[0][1], net, bad_steps(runs, int(np.sign(net))) + moving

@@ -37,6 +37,7 @@ module notch_cal (
     logic [5:0] above;
     logic [5:0] core_next;
     logic       upper_next;
+    logic       moved;
 
     // Reset synchroniser
     always_ff @(posedge clk or negedge rst_n)
@@ -64,9 +65,13 @@ module notch_cal (
     // A decision counts only if the replica ran at the code that its half of
     // the pair expects. An override that moved the core during the window
     // voids it, and the pair starts again at the lower code.
+    // The first decision after any change of the core code is void too. The
+    // core arrays switching one reset cycle before the window disturb the
+    // replica enough to flip a decision next to the threshold, and the core
+    // then toggles between two codes.
     assign decide = (count[1:0] == 2'd3);
     assign above  = (core_code == 6'd63) ? 6'd63 : core_code + 6'd1;
-    assign valid  = !override && (rep_code == (upper ? above : core_code));
+    assign valid  = !override && !moved && (rep_code == (upper ? above : core_code));
 
     // Next core code
     always_comb begin
@@ -93,6 +98,12 @@ module notch_cal (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) core_code <= 6'b100000;
         else          core_code <= core_next;
+
+    // Core change since the last decision
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                   moved <= 1'b0;
+        else if (core_next != core_code) moved <= 1'b1;
+        else if (decide)                 moved <= 1'b0;
 
     // Sequencer
     // The last wait edge is e0 of bit 5. count[1:0] is the index of the edge

@@ -201,9 +201,17 @@ def test_drift_walk_steps():
     assert drift_walk(*drift([21]), 0.6e-6) == (20, 1, 0)
 
 
-def test_drift_walk_still_moving_fails():
+def test_drift_walk_still_moving_is_a_bad_step():
+    assert drift_walk(*drift([21, 22, 23, 24, 25], stop=5.5e-6), 0.6e-6) == (20, 5, 1)
+    assert drift_walk(*drift([21, 22, 23, 24, 25], stop=5.3e-6), 0.6e-6) == (20, 5, 1)
+    assert drift_walk(*drift([21, 22, 23, 24, 25], stop=5.7e-6), 0.6e-6) == (20, 5, 0)
+
+
+def test_drift_walk_count_must_match():
+    time, code, override = drift([21, 22])
+    override[(time > 5e-6) & (time < 5.2e-6)] = 1
     with pytest.raises(DataError):
-        drift_walk(*drift([21, 22, 23, 24, 25], stop=5.5e-6), 0.6e-6)
+        drift_walk(time, code, override, 0.6e-6)
 
 
 def test_code_trace_that_is_not_a_code_fails():
