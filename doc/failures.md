@@ -70,9 +70,29 @@ unmet carry their attempts here, numbered.
   slow (limit 9.5).
 - Cause: Gm follows 1/(1/gm + R) with a fixed tail current, so it falls as the die warms, and
   the MIM arrays do not move; a code taken once cannot follow.
-- Fix: not built. The plan leaves recalibration as a later mode. The rows are the project's own
-  and stay on the pending list until a background recalibration (the core's own code register
-  stepped by one unit at most from the replica) is built.
+- Fix: the core takes its code from its own register in notch_cal. After start-up the replica
+  keeps running while track_en is high, and the core steps by one unit when the decisions at
+  the core code and at the code above agree. The drift rows now come from the track bench,
+  which calibrates at the corner's temperature, moves the die to -40 C and 85 C and lets the
+  core walk from the code it held. Cooled: 10.07 MHz at tt (code 20 to 25) and 10.09 MHz at
+  fast (35 to 46). Warmed: 10.14 MHz at tt (20 to 16) and 10.23 MHz at slow (12 to 4). Runs:
+  `signoff sim signoff/notch.toml track --corner tt --samples 0` and the same at fast and slow,
+  schematic.
+
+### F14. Core leaving its code while tracking (row track_walk)
+- Seen: track bench at fast, die cooled to -40 C, every decision counted. The core walked from
+  35 to 47, then went to 46 and back to 47 every pair. In a run held at 47 by the manual code
+  and then released, the replica read -0.9 mV at code 47 and -4.0 mV at code 48 before the
+  strobe, the decisions were 1 and 0 every pair, and the core stayed at 47 for 5 us.
+- Cause: code 47 read 0 only in the measurement right after the core had stepped up to it, one
+  reset cycle after the core arrays switched. The switching disturbs the replica for longer than
+  that cycle.
+- Fix: the first decision after any change of the core code (a step, the start-up load or a
+  manual code) is void, so a step takes 12 cycles in place of 8. The toggling stopped. The
+  same run then reached 47, held it for 1.4 us and stepped back to 46 at the end of the run,
+  so the core code still moves after a long walk. This is open and the row is on the pending
+  list. The next attempt is a run that saves the replica voltage at the strobe and the bias
+  lines over the whole walk.
 
 ## Power-up harness and benches
 
