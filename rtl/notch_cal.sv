@@ -63,12 +63,11 @@ module notch_cal (
 
     // Tracking decision
     // A decision counts only if the replica ran at the code that its half of
-    // the pair expects. An override that moved the core during the window
-    // voids it, and the pair starts again at the lower code.
-    // The first decision after any change of the core code is void too. The
-    // core arrays switching one reset cycle before the window disturb the
-    // replica enough to flip a decision next to the threshold, and the core
-    // then toggles between two codes.
+    // the pair expects, with no override. The first decision after any change
+    // of the core code is void too, because the core arrays switching one
+    // reset cycle before the window disturb the replica enough to flip a
+    // decision next to the threshold. A void decision starts the pair again
+    // at the lower code.
     assign decide = (count[1:0] == 2'd3);
     assign above  = (core_code == 6'd63) ? 6'd63 : core_code + 6'd1;
     assign valid  = !override && !moved && (rep_code == (upper ? above : core_code));
@@ -101,7 +100,7 @@ module notch_cal (
 
     // Core change since the last decision
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)                   moved <= 1'b0;
+        if (!reset_n)                    moved <= 1'b0;
         else if (core_next != core_code) moved <= 1'b1;
         else if (decide)                 moved <= 1'b0;
 
