@@ -80,7 +80,8 @@ unmet carry their attempts here, numbered.
   schematic.
 
 ### F14. Core leaving its code while tracking (row track_walk)
-- Seen: track bench at fast, die cooled to -40 C, every decision counted. The core walked from
+- Seen: track bench at fast (`signoff sim signoff/notch.toml track --corner fast --samples 0`,
+  schematic), die cooled to -40 C, every decision counted. The core walked from
   35 to 47, then went to 46 and back to 47 every pair. In a run held at 47 by the manual code
   and then released, the replica read -0.9 mV at code 47 and -4.0 mV at code 48 before the
   strobe, the decisions were 1 and 0 every pair, and the core stayed at 47 for 5 us.
@@ -90,9 +91,17 @@ unmet carry their attempts here, numbered.
 - Fix: the first decision after any change of the core code (a step, the start-up load or a
   manual code) is void, so a step takes 12 cycles in place of 8. The toggling stopped. The
   same run then reached 47, held it for 1.4 us and stepped back to 46 at the end of the run,
-  so the core code still moves after a long walk. This is open and the row is on the pending
-  list. The next attempt is a run that saves the replica voltage at the strobe and the bias
-  lines over the whole walk.
+  so the core code still moves after a long walk (track_walk 2 steps at fast, 0 at tt and
+  slow).
+- Second look: a run of the same walk that saved the replica at each strobe. The reading at
+  code 47 was -0.46 mV after a measurement at 47 and -0.90 and then -1.30 mV after
+  measurements at 48, and at 48 it went from -3.55 to -4.38 mV, while Vin, Vth, vcm and the
+  bias lines held within 10 uV. The replica remembers the codes of its last measurements by
+  about 0.8 mV (a quarter of a unit), as in F4, and code 47 lies closer than that to the
+  threshold, so the sequence decides whether the core rests at 46 or 47. That run happened to
+  stay at 47.
+- Open: the replica's memory at fast and -40 C needs its own measurement and fix in the replica
+  (precharge), and the row stays on the pending list until then.
 
 ## Power-up harness and benches
 
