@@ -96,7 +96,7 @@ unmet carry their attempts here, numbered.
 - Second look: a run of the same walk that saved the replica at each strobe. The reading at
   code 47 was -0.46 mV after a measurement at 47 and -0.90 and then -1.30 mV after
   measurements at 48, and at 48 it went from -3.55 to -4.38 mV, while Vin, Vth, vcm and the
-  bias lines held within 10 uV. The replica remembers the codes of its last measurements by
+  bias lines held within 30 uV. The replica remembers the codes of its last measurements by
   about 0.8 mV (a quarter of a unit), as in F4, and code 47 lies closer than that to the
   threshold, so the sequence decides whether the core rests at 46 or 47. That run happened to
   stay at 47.
