@@ -58,16 +58,22 @@ meas tran vcm_error find vcmx at=$&t_sample
 let pcx = v(xdut.repp) - v(xdut.repn) + v(xdut.vthp) - v(xdut.vthn)
 meas tran precharge_error find pcx at=$&t_sample
 
-* bias lines against their value at the end of the run
+* bias lines against their value five measurements (1 us) later
+* The later point is at the same phase of the sequence, because each window
+* edge kicks the bias lines by a few millivolts for some nanoseconds.
+let t_later = t_sample + 1u
 meas tran vbn_sample  find v(xdut.vbn)  at=$&t_sample
 meas tran vbnc_sample find v(xdut.vbnc) at=$&t_sample
 meas tran vbp_sample  find v(xdut.vbp)  at=$&t_sample
 meas tran vbpc_sample find v(xdut.vbpc) at=$&t_sample
-let last = length(time) - 1
-let vbn_error  = vbn_sample  - v(xdut.vbn)[last]
-let vbnc_error = vbnc_sample - v(xdut.vbnc)[last]
-let vbp_error  = vbp_sample  - v(xdut.vbp)[last]
-let vbpc_error = vbpc_sample - v(xdut.vbpc)[last]
+meas tran vbn_later   find v(xdut.vbn)  at=$&t_later
+meas tran vbnc_later  find v(xdut.vbnc) at=$&t_later
+meas tran vbp_later   find v(xdut.vbp)  at=$&t_later
+meas tran vbpc_later  find v(xdut.vbpc) at=$&t_later
+let vbn_error  = vbn_sample  - vbn_later
+let vbnc_error = vbnc_sample - vbnc_later
+let vbp_error  = vbp_sample  - vbp_later
+let vbpc_error = vbpc_sample - vbpc_later
 
 * count of checks over their limits
 let unsettled_nodes = 0

@@ -1,20 +1,25 @@
-track bench: background tracking after start-up, walks from the manual code and drift
+track bench: background tracking after start-up and walks from the manual code
 *------------------------------------------------------------------------------
-* track.sp  Tracking after start-up: dead band, walk and drift
+* track.sp  Tracking after start-up: dead band and walks
 *------------------------------------------------------------------------------
 .include benches/harness.spice
 .csparam supply={vdd}
 .csparam t_clock={1/fclk}
 .csparam edge_time={edge}
 
-* Start-up run: calibration ends 57 cycles after the release, and three
-* tracking pairs follow.
-.csparam t_stop_startup={trelease+86/fclk}
+* The tracking runs take reltol 1e-3 over the project's 1e-4, in about two
+* thirds of the CPU time. At tt the walks and the hold gave the same codes
+* either way.
+.options reltol=1e-3
 
-* Later runs start from a steady supply and release the reset at 2.2 cycles,
+* Every run starts from a steady supply and releases the reset at 2.2 cycles,
 * so clock edge n after the release falls at (n + 2.5) cycles and start-up
-* ends on edge 56. The first tracking decision is taken on edge 60.
+* ends on edge 56. The first tracking decision is taken on edge 60. Power-up
+* itself is the notch bench's.
 .csparam t_release_later={2.2/fclk}
+
+* Start-up run: three tracking pairs follow the calibration.
+.csparam t_stop_startup={2.2/fclk+86/fclk}
 
 * A step takes 12 cycles, because the decision after a core change is void.
 * Walk run: the manual code is released at 60 cycles, set again at 110 and
@@ -26,19 +31,22 @@ track bench: background tracking after start-up, walks from the manual code and 
 .csparam t_free_down={114/fclk}
 .csparam t_stop_walk={174/fclk}
 
-* Drift runs: released at 60 cycles, room for 13 steps and a hold decision.
-.csparam t_stop_drift={228/fclk}
-
 * Source at vcm, with no input in the transients
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
+vsp sp vcm 0
+vsn sn vcm 0
 
 .control
-save core5 core4 core3 core2 core1 core0 done ovr_en outp outn inp inn
+save core5 core4 core3 core2 core1 core0 done ovr_en
 
 *------------------------------------------------------------------------------
 * Start-up and tracking at the corner temperature
 *------------------------------------------------------------------------------
+set supply_v = $&supply
+let t_edge = t_release_later + edge_time
+set release_at = $&t_release_later
+set release_end = $&t_edge
+alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
+alter @vrstn[pwl] = [ 0 0 $release_at 0 $release_end $supply_v 1 $supply_v ]
 tran 0.5n $&t_stop_startup 0 2n
 let half = supply / 2
 let core_code = 32*(v(core5) gt half) + 16*(v(core4) gt half) + 8*(v(core3) gt half) + 4*(v(core2) gt half) + 2*(v(core1) gt half) + (v(core0) gt half)
@@ -65,18 +73,12 @@ end
 let w = 64
 foreach bit 5 4 3 2 1 0
   let w = w / 2
-  let level = supply * (floor(held / w) - 2 * floor(held / (2 * w)))
-  set held$bit = $&level
   let level = supply * (floor(code_up / w) - 2 * floor(code_up / (2 * w)))
   set up$bit = $&level
   let level = supply * (floor(code_down / w) - 2 * floor(code_down / (2 * w)))
   set down$bit = $&level
 end
 
-set supply_v = $&supply
-let t_edge = t_release_later + edge_time
-set release_at = $&t_release_later
-set release_end = $&t_edge
 let t_edge = t_free_up + edge_time
 set free_up = $&t_free_up
 set free_up_end = $&t_edge
@@ -89,10 +91,6 @@ set set_down_end = $&t_edge
 let t_edge = t_free_down + edge_time
 set free_down = $&t_free_down
 set free_down_end = $&t_edge
-
-* Steady supply and an early reset release for the later runs
-alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
-alter @vrstn[pwl] = [ 0 0 $release_at 0 $release_end $supply_v 1 $supply_v ]
 
 *------------------------------------------------------------------------------
 * Walks from 4 units above and 4 units below the held code
@@ -110,61 +108,5 @@ let core_code = 32*(v(core5) gt half) + 16*(v(core4) gt half) + 8*(v(core3) gt h
 let override_level = v(ovr_en) gt half
 wrdata walk.txt core_code override_level
 
-*------------------------------------------------------------------------------
-* Drift: held code after the die cools to -40 C, then after it warms to 85 C
-*------------------------------------------------------------------------------
-* The controller starts again with each analysis, so the held code comes back
-* through the manual code and is released once start-up is over.
-alter @vovr5[pwl] = [ 0 $held5 1 $held5 ]
-alter @vovr4[pwl] = [ 0 $held4 1 $held4 ]
-alter @vovr3[pwl] = [ 0 $held3 1 $held3 ]
-alter @vovr2[pwl] = [ 0 $held2 1 $held2 ]
-alter @vovr1[pwl] = [ 0 $held1 1 $held1 ]
-alter @vovr0[pwl] = [ 0 $held0 1 $held0 ]
-alter @vovr[pwl] = [ 0 $supply_v $free_up $supply_v $free_up_end 0 1 0 ]
-
-foreach die -40 85
-  set end = cold
-  if $die gt 0
-    set end = hot
-  end
-  option temp=$die
-  tran 0.5n $&t_stop_drift 0 2n
-  let half = supply / 2
-  let core_code = 32*(v(core5) gt half) + 16*(v(core4) gt half) + 8*(v(core3) gt half) + 4*(v(core2) gt half) + 2*(v(core1) gt half) + (v(core0) gt half)
-  let override_level = v(ovr_en) gt half
-  wrdata {$end}_walk.txt core_code override_level
-  let last = length(time) - 1
-  let reached = core_code[last]
-  echo "{$end}_code = $&reached"
-
-  * AC at the code reached, then the hold levels back to zero
-  let level = supply * (v(core5)[last] gt half)
-  alter vh5 dc = $&level
-  let level = supply * (v(core4)[last] gt half)
-  alter vh4 dc = $&level
-  let level = supply * (v(core3)[last] gt half)
-  alter vh3 dc = $&level
-  let level = supply * (v(core2)[last] gt half)
-  alter vh2 dc = $&level
-  let level = supply * (v(core1)[last] gt half)
-  alter vh1 dc = $&level
-  let level = supply * (v(core0)[last] gt half)
-  alter vh0 dc = $&level
-  alter vhrst dc = $supply_v
-  ac dec 400 1Meg 60Meg
-  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-  let h_real = real(h)
-  let h_imag = imag(h)
-  wrdata ac_{$end}.txt h_real h_imag
-
-  alter vh5 dc = 0
-  alter vh4 dc = 0
-  alter vh3 dc = 0
-  alter vh2 dc = 0
-  alter vh1 dc = 0
-  alter vh0 dc = 0
-  alter vhrst dc = 0
-end
 .endc
 .end

@@ -53,18 +53,33 @@ def read_pair(path):
 def track(folder):
     time, code, done = read_pair(folder / "hold.txt")
     start_code, hold_steps = after_start_up(time, code, done)
-    figures = {"start_code": start_code, "hold_steps": hold_steps}
-
     time, code, override = read_pair(folder / "walk.txt")
-    errors = walk_errors(time, code, override, start_code)
-    for end in ("cold", "hot"):
-        time, code, override = read_pair(folder / f"{end}_walk.txt")
+    return {
+        "start_code": start_code,
+        "hold_steps": hold_steps,
+        "walk_errors": walk_errors(time, code, override, start_code),
+    }
+
+
+def drift(folder, die):
+    """Drift after the die moves to `die` degrees C, from the start-up code."""
+    time, code, corner_temp = read_pair(folder / "held.txt")
+    if np.ptp(corner_temp) > 1e-6:
+        raise DataError(f"{folder / 'held.txt'}: circuit temperature not constant")
+    start_code = int(round(code[-1]))
+    figures = {"start_code": start_code}
+    walk_file = folder / "walk.txt"
+    if abs(corner_temp[0] - die) > 0.5:
+        time, code, override = read_pair(walk_file)
         first, steps, bad = drift_walk(time, code, override, TRACK_SETTLED)
-        figures[f"{end}_steps"] = steps
-        errors += bad + (first != start_code)
-        drifted = notch_figures(*read_complex(folder / f"ac_{end}.txt"))
-        figures[f"fnotch_{end}_mhz"] = drifted["fnotch_mhz"]
-    figures["walk_errors"] = errors
+        figures["steps"] = steps
+        figures["walk_errors"] = bad + (first != start_code)
+    else:
+        if walk_file.exists():
+            raise DataError(f"{walk_file}: a walk at the corner's own temperature")
+        figures["steps"] = 0
+        figures["walk_errors"] = 0
+    figures.update(notch_figures(*read_complex(folder / "ac_drift.txt")))
     return figures
 
 
@@ -98,9 +113,17 @@ def cmfb(folder):
 
 
 def main(argv):
-    benches = {"notch": notch, "hd3": hd3, "track": track, "spur": spur}
+    benches = {
+        "notch": notch,
+        "hd3": hd3,
+        "track": track,
+        "drift_cold": lambda folder: drift(folder, -40),
+        "drift_hot": lambda folder: drift(folder, 85),
+        "spur": spur,
+    }
     if len(argv) != 2 or argv[1] not in (*benches, "cmfb"):
-        print("usage: python3 -m meas.post notch|hd3|track|spur|cmfb", file=sys.stderr)
+        print("usage: python3 -m meas.post notch|hd3|track|drift_cold|drift_hot|spur|cmfb",
+              file=sys.stderr)
         return 2
     try:
         folder = run_folder()

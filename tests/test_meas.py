@@ -326,47 +326,83 @@ def track_files(folder):
     time, code = code_trace([(2.9e-6, 20)], 6.1e-6)
     write_pair(folder / "hold.txt", time, code, level_trace(time, [(2.9e-6, 1)]))
     write_pair(folder / "walk.txt", *walks([23, 22, 21, 20], [17, 18, 19, 20]))
-    write_pair(folder / "cold_walk.txt", *drift([21, 22, 23, 24, 25]))
-    write_pair(folder / "hot_walk.txt", *drift([19, 18]))
+
+
+def drift_files(folder, corner_temp=27.0, walk=(21, 22, 23, 24, 25), fnotch=10.2e6):
+    time, code = code_trace([(2.9e-6, 20)], 4.05e-6)
+    write_pair(folder / "held.txt", time, code, np.full_like(time, corner_temp))
+    if walk is not None:
+        write_pair(folder / "walk.txt", *drift(list(walk)))
     frequency = sweep()
-    write_complex(folder / "ac_cold.txt", frequency, biquad(frequency, 10.2e6, 0.6, 60.0))
-    write_complex(folder / "ac_hot.txt", frequency, biquad(frequency, 9.8e6, 0.6, 60.0))
+    write_complex(folder / "ac_drift.txt", frequency, biquad(frequency, fnotch, 0.6, 60.0))
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_post_track_prints_every_figure(tmp_path, monkeypatch, capsys):
     track_files(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "track"]) == 0
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    printed = printed_figures(capsys)
     assert printed["start_code"] == 20 and printed["hold_steps"] == 0 and printed["walk_errors"] == 0
-    assert printed["cold_steps"] == 5 and printed["hot_steps"] == -2
-    assert printed["fnotch_cold_mhz"] == pytest.approx(10.2, rel=1e-3)
-    assert printed["fnotch_hot_mhz"] == pytest.approx(9.8, rel=1e-3)
 
 
-def test_post_track_counts_a_drift_walk_from_the_wrong_code(tmp_path, monkeypatch, capsys):
-    track_files(tmp_path)
+def test_post_drift_prints_every_figure(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "drift_cold"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["start_code"] == 20 and printed["steps"] == 5 and printed["walk_errors"] == 0
+    assert printed["fnotch_mhz"] == pytest.approx(10.2, rel=1e-3)
+
+
+def test_post_drift_at_the_corner_temperature_has_no_walk(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path, corner_temp=-40.0, walk=None, fnotch=9.9e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "drift_cold"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["steps"] == 0 and printed["walk_errors"] == 0
+    assert printed["fnotch_mhz"] == pytest.approx(9.9, rel=1e-3)
+
+
+def test_post_drift_counts_a_walk_from_the_wrong_code(tmp_path, monkeypatch, capsys):
+    drift_files(tmp_path)
     time, code, override = drift([20, 21, 22])
     code[time < 3.4e-6] = 19
-    write_pair(tmp_path / "cold_walk.txt", time, code, override)
+    write_pair(tmp_path / "walk.txt", time, code, override)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "track"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["walk_errors"]) == 1
+    assert post.main(["post", "drift_hot"]) == 0
+    assert printed_figures(capsys)["walk_errors"] == 1
 
 
-@pytest.mark.parametrize("fault", ["missing", "garbled", "hold_garbled"])
+@pytest.mark.parametrize("fault", ["garbled", "hold_garbled"])
 def test_post_track_fails_on_a_bad_run(tmp_path, monkeypatch, fault):
     track_files(tmp_path)
-    if fault == "missing":
-        (tmp_path / "hot_walk.txt").unlink()
     if fault == "garbled":
         (tmp_path / "walk.txt").write_text("0 20 0 1\n1e-9 20 1e-9 x\n2e-9 20 2e-9 1\n")
     if fault == "hold_garbled":
         (tmp_path / "hold.txt").write_text((CASES / "garbled_hold.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "track"]) == 1
+
+
+@pytest.mark.parametrize("fault", ["missing_walk", "walk_unmoved", "missing_ac", "temperature"])
+def test_post_drift_fails_on_a_bad_run(tmp_path, monkeypatch, fault):
+    drift_files(tmp_path)
+    if fault == "missing_walk":
+        (tmp_path / "walk.txt").unlink()
+    if fault == "walk_unmoved":
+        drift_files(tmp_path, corner_temp=-40.0)
+    if fault == "missing_ac":
+        (tmp_path / "ac_drift.txt").unlink()
+    if fault == "temperature":
+        time, code, _ = post.read_pair(tmp_path / "held.txt")
+        write_pair(tmp_path / "held.txt", time, code, np.linspace(27, 28, len(time)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "drift_cold"]) == 1
 
 
 def spur_file(folder, strobes=True):

@@ -16,7 +16,11 @@ input capacitance is part of C3.
 At start-up a replica integrator (one transconductor unit charging a copy of the C1 and C2
 arrays over two clock periods, chopped at the middle edge) is compared with a reference by a
 StrongARM comparator, and a 6-bit SAR controller sets the code of the C1 and C2 arrays so that
-w0 T = 2 pi.
+w0 T = 2 pi. The core then holds its code in a register of its own while the replica keeps
+running in the background. Each tracking decision compares the replica at the core code and at
+the code above, and the core steps by one unit only when both point the same way, so the notch
+follows the die temperature and stands still when the temperature does. A manual code can drive
+the core for bring-up, and tracking walks on from it when it is released.
 
 ```
                +---------------------------- biquad ---------------------------+
@@ -29,13 +33,50 @@ w0 T = 2 pi.
                |   |  C1 array (6 bit)         C2 array (6 bit)|               |
                |   +--------------------------^----------------+               |
                +------------------------------|--------------------------------+
-                                              | code[5:0]
-  clk 20 MHz --> notch_cal (SAR) <-- cmp -- strongarm <-- replica (gm1, arrays, chop)
-  rst_n      -->  rep_rst inen chop strobe done          <-- refgen (Vth/Vin = 44.167/7)
+                                              | core_code[5:0]
+  clk 20 MHz --> notch_cal (SAR, tracking) <-- cmp -- strongarm <-- replica (gm1, arrays, chop)
+  rst_n      -->  rep_rst inen chop strobe done            <-- refgen (Vth/Vin = 44.167/7)
+  track_en, ovr_en, ovr_code[5:0] -->        rep_code[5:0] --> replica arrays
   iref 10 uA --> bias (vbn vbnc vbp vbpc, vcm = vdd/2)
 ```
 
-## 2. Results
+## 2. Ports
+
+The analog top level, the subcircuit notch in spice/notch.spice, has the ports below. The
+controller notch_cal drives its code and replica controls from the digital side.
+
+| port | direction | meaning |
+|------|-----------|---------|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | in | differential input, common mode at vcm |
+| outp, outn | out | differential output (node 3), to an ADC of 200 fF a side |
+| iref | in | 10 uA reference current into the bias cell |
+| vcm | out | common-mode level, vdd/2 |
+| core0 to core5 | in | code of the C1 and C2 arrays, from core_code |
+| rep0 to rep5 | in | code of the replica arrays, from rep_code |
+| rep_rst, chop, inen | in | replica precharge, chop and input window, from notch_cal |
+| strobe | in | comparator strobe, from notch_cal |
+| cmp | out | comparator decision, latched to a full rail |
+
+The controller's ports are listed in the next table. The mode inputs are synchronised inside.
+
+| port | direction | width | meaning |
+|------|-----------|-------|---------|
+| clk | in | 1 | 20 MHz clock |
+| rst_n | in | 1 | asynchronous reset, low active; start-up calibration begins on its release |
+| cmp | in | 1 | comparator decision |
+| track_en | in | 1 | while high after start-up, the replica runs in the background and the core code steps by one unit at most for each pair of decisions |
+| ovr_en | in | 1 | while high, the core code is ovr_code; on release, tracking goes on from it |
+| ovr_code | in | 6 | manual core code, stable before ovr_en rises and until it falls |
+| core_code | out | 6 | code of the C1 and C2 arrays |
+| rep_code | out | 6 | code of the replica arrays: SAR trials, then the core code and the code above |
+| rep_rst, chop, inen, strobe | out | 1 each | replica and comparator sequence, registered edges |
+| done | out | 1 | high once the start-up calibration has loaded the core |
+
+One tracking step takes 12 cycles (600 ns), because the first decision after any change of the
+core code is discarded, so a walk of 8 codes takes 4.8 us.
+
+## 3. Results
 
 All figures below come from one run, `signoff run signoff/notch.toml` of 2026-12-24, on the
 schematic (no layout is drawn or extracted yet). The worst value over the corners (tt 1.8 V
@@ -75,34 +116,38 @@ flow_hold), the drawn core and its extracted runs, background recalibration (whi
 and drift_hot need), the crossing runs and the datasheet. At slow the DC operating point of the
 whole filter converges only through ngspice's transient fallback; this is open too.
 
-## 3. Use
+## 4. Use
 
 Two commands do all the set-up and work:
 
 | command     | what it does |
 |-------------|--------------|
-| `make sim`  | installs the Python packages that are missing, builds the controller for ngspice, powers the IP up from 0 V at the typical corner, calibrates it and prints the code, the notch frequency, the depth and the passband gains |
-| `make test` | installs the Python packages that are missing, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/, then prints the pending list |
+| `make sim`  | installs the Python packages that are missing, builds the controller for ngspice and the core's layout, powers the IP up from 0 V at the typical corner, calibrates it and prints the code, the notch frequency, the depth and the passband gains |
+| `make test` | installs the Python packages that are missing, builds the controller and the core's layout, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ (the IP and the drawn core), then prints the pending list |
 
 `bash .ci/run` installs the packages that these need and runs `make test`. Both commands use
-ngspice 45, Icarus Verilog and Verilator (through ngspice's vlnggen) as installed on the machine,
-and .ci/run stops at once if one of them is missing.
+ngspice 45, Icarus Verilog, Verilator (through ngspice's vlnggen) and Magic with the SKY130 PDK
+as installed on the machine, and .ci/run stops at once if one of them is missing. Other runs are
+make targets: `make crossings` runs the crossing corners, and `make layout-png` draws the layout
+picture again with KLayout's Python module.
 
-The sign-off tool `signoff` must be installed (it is on the project's machines as
-/usr/local/bin/signoff). It judges every locked row of the specification at the corners and
-over the mismatch set. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs the sign-off tool `signoff` on the path. It judges every locked row of the specification at the corners and
+over the mismatch set, and the drawn core's DRC, LVS and extracted row. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list (signoff/pending), which `make test` prints.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 The table below lists where each part lives.
 
 | folder         | contents |
 |----------------|----------|
 | spice/         | one cell a file: leaf cells (ota, cmfb, cmfb1, bias, cap_array, refgen, replica_sw, strongarm, cmp_dummy, dbuf) and levels that only wire leaves (gm1, gm3, gm5, core, biquad, replica, notch) |
-| rtl/           | notch_cal.sv, the SAR calibration controller |
+| rtl/           | notch_cal.sv, the calibration and tracking controller |
+| layout/        | core.tcl, the resonator core drawn with Magic's device generators, and plot.py for its picture |
 | benches/       | ngspice testbenches, the d_cosim wrapper of the controller and the power-up harness |
-| meas/          | measurement code run after the benches (notch, harmonic distortion, phase margin) |
-| tests/         | pytest tests of the measurement code; cases/ holds inputs written for them |
-| signoff/       | sign-off configuration, the locked limits and the pending list |
-| doc/           | design review and design failures |
+| meas/          | measurement code run after the benches (notch, tracking, spurs, harmonic distortion, phase margin) |
+| tests/         | pytest tests of the measurement code; cases/ holds inputs written for them, faults/ the planted faults |
+| signoff/       | sign-off configurations of the IP and the drawn core, the locked limits and the pending list |
+| crossings/     | configuration of the crossing corners, which includes the IP's own |
+| doc/           | design review, design failures, crossing runs and the layout picture |

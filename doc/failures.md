@@ -117,8 +117,12 @@ unmet carry their attempts here, numbered.
   about 0.8 mV (a quarter of a unit), as in F4, and code 47 lies closer than that to the
   threshold, so the sequence decides whether the core rests at 46 or 47. That run happened to
   stay at 47.
-- Open: the replica's memory at fast and -40 C needs its own measurement and fix in the replica
-  (precharge), and the row stays on the pending list until then.
+- Outcome: with the core extracted and the replica trimmed to it (F19) the same walk, now in
+  the drift_cold bench, went from 35 to 46 at fast with no bad step and held (`signoff sim
+  signoff/notch.toml drift_cold --corner fast --samples 0`), and the walks of the track bench
+  kept every step at tt, slow and fast. The row is met. The replica's memory of its last codes
+  is still there and was not measured again, so the margin of a code next to the threshold is
+  not known.
 
 ### F14. Unit compression over its limit at the ladder's Vin at fast (row gm_compression)
 - Seen: with the ota_gm bench reading compression at the Vin that the ladder gives at each
@@ -150,6 +154,10 @@ unmet carry their attempts here, numbered.
   30.5 dB at worst (sample 14, code 21, 10.236 MHz); four samples keep less than 35 dB. The
   rounding alone gives about 0.4 % sigma, so the random replica-to-core error is near 0.75 %
   sigma, more than twice the 1 % at 3 sigma of the budget.
+- Later: with the core extracted and the replica trimmed to it (F19) the corners land at 9.946,
+  10.025 and 10.018 MHz, within 0.6 % (notch bench, `--samples 0`, extracted core), and the
+  crossing runs at 9.84 to 10.11 MHz (Crossing runs, section 2). The mismatch spread was not examined
+  again beyond the rows of the whole run.
 - Fix: none yet. Lowering the gm output node capacitance, or taking the swap's charge out, would
   shrink the largest systematic term; the node match and the ladder were left at their own
   equations. The random part needs its own budget check (replica-to-core Gm and comparator
@@ -208,6 +216,28 @@ unmet carry their attempts here, numbered.
 - Seen: an HD3 figure that moved with where the record began.
 - Cause: the record began while the filter was still settling from the start of the tone.
 - Fix: the coherent record starts 1.9 us after the tone and spans whole periods.
+
+### F21. Bias lines compared with a point on a switching kick (row startup)
+- Seen: `signoff run signoff/notch.toml` with the extracted core, startup row: 1 to 3 checks
+  over their limits at every corner, all of them bias lines (vbnc 2.7 mV and vbpc 3.8 mV at
+  tt against 1 mV).
+- Cause: the bench compared each bias line at the sample point with its value at the end of
+  the run, 4 us, which falls on a clock edge of the calibration. Each window edge kicks vbnc and
+  vbpc by 3 to 4 mV for some nanoseconds. At the same phase of the sequence, one to five
+  measurements later, the lines differ from the sample by at most 0.26 mV (tt, a copy of the
+  bench deck run to 8 us).
+- Fix: the later point is five measurements (1 us) after the sample, at the same phase.
+
+### F22. Tracking benches over the time of CI
+- Seen: the first whole run with tracking took 51.8 minutes on 8 cores (288 CPU-minutes), and
+  the track bench timed out after 30 minutes at every corner. One bench held the start-up, the
+  two walks and both drift runs, 37 us of transient at 0.5 ns steps, and its three runs were
+  queued behind the 46 notch runs.
+- Cause: one long deck a corner, and every run began with the 1 us supply ramp.
+- Fix: the drift runs are benches of their own (drift_cold and drift_hot), a corner already at
+  the die temperature takes its AC at the held code without a second run, the tracking and spur
+  runs start from a steady supply (power-up is the notch bench's), and the spur row takes two
+  seeded mismatch runs a corner in place of three, the fewest that signoff takes.
 
 ## Drawn core
 
