@@ -8,8 +8,8 @@ track bench: background tracking after start-up and walks from the manual code
 .csparam edge_time={edge}
 
 * The tracking runs take reltol 1e-3 over the project's 1e-4, in about two
-* thirds of the CPU time. At tt the walks and the hold gave the same codes
-* either way.
+* thirds of the CPU time. At tt both gave start-up code 21 and no bad or hold
+* step.
 .options reltol=1e-3
 
 * Every run starts from a steady supply and releases the reset at 2.2 cycles,

@@ -28,7 +28,8 @@ belongs to a later stage is marked as such, and until then the item stands in th
      - An unchopped replica with a 4 mV input offset (1.62 V, 1 % load mismatch) moves the
        notch by about 4 % sigma, so a third of the mismatch runs fail.
      - High
-     - The replica is chopped at the middle edge of a two-period window, with Vth/Vin = 44/7.
+     - The replica is chopped at the middle edge of a two-period window, with Vth/Vin = 44/7
+       (44.167/7 since the review of the first cut, R3-1).
      - Rows fnotch_mm and depth_mm (40 runs at 1.62 V); replica block bench, whose bench copy
        of the replica carries a 5 mV gm input offset (row chop_residue, 0.25 %)
    * - DR-2
@@ -49,7 +50,8 @@ belongs to a later stage is marked as such, and until then the item stands in th
    * - DR-4
      - At 95.5 mV DC the replica reads a compressed Gm, so the notch lands 2 % high.
      - Medium
-     - The two-period window halves Vin to 48 mV, and the unit is held to -56 dBc at 75 mV peak.
+     - The two-period window halves Vin to about 46 mV at tt (51 mV at fast), and the unit is
+       held to -56 dBc at 75 mV peak.
      - ota_gm block bench (row gm_compression, 0.2 %); row hd3
    * - DR-5
      - The comparator input pair loads the replica node with about 80 fF that no core node
@@ -99,7 +101,7 @@ outcome.
        other way round; every row calibrates at its own temperature and passes.
      - High
      - Background tracking after start-up, built at the review of the first cut (R3-3).
-     - Rows drift_cold and drift_hot of the track bench, at every corner (see R3-3)
+     - Rows drift_cold and drift_hot of the drift benches, at every corner (see R3-3)
    * - R2-2
      - Core nodes 1 and 2 carry different loads (about 155 fF apart at tt), so a replica that
        copies one node misses the other by about 1.5 %.
@@ -172,6 +174,6 @@ each is fixed in the second stage.
      - High
      - Separate core and replica code buses, background tracking with a one-unit dead band,
        and a manual code for bring-up.
-     - Rows drift_cold, drift_hot, track_walk and cal_spur of the track bench at every corner;
-       tracking and override edge by edge in Icarus (row cal_sequence); a temperature ramp
-       through the model in stage 3
+     - Rows track_walk and track_hold (track bench), drift_cold, drift_hot and their walk rows
+       (drift benches) and cal_spur (spur bench) at every corner; tracking and override edge by
+       edge in Icarus (row cal_sequence); a temperature ramp through the model in stage 3

@@ -78,43 +78,67 @@ core code is discarded, so a walk of 8 codes takes 4.8 us.
 
 ## 3. Results
 
-All figures below come from one run, `signoff run signoff/notch.toml` of 2026-12-24, on the
-schematic (no layout is drawn or extracted yet). The worst value over the corners (tt 1.8 V
-27 C; slow ss 1.62 V -40 C; fast ff 1.98 V 85 C) is given with where it was taken. Mismatch rows
-are 40 seeded runs at tt and 1.62 V.
+The figures below come from the whole run of CI on 2026-12-24 (`bash .ci/run` on a clean
+clone, which runs `make test`) unless the run column names another. In every row of the IP
+the resonator core is simulated from its extracted layout and the other cells from their
+schematics, which the view column calls extracted. Rows of blocks that do not hold the core
+are schematic or RTL. The worst value over the corners (tt 1.8 V 27 C; slow ss 1.62 V -40 C;
+fast ff 1.98 V 85 C) is given with where it was taken, and mismatch rows are 40 seeded runs at
+tt and 1.62 V.
 
-| row | limit | worst figure | where | view |
-|-----|-------|--------------|-------|------|
-| function_tt: calibrated notch | 9.5 to 10.5 MHz | 10.14 MHz | tt | schematic |
-| fnotch: calibrated notch | 9.5 to 10.5 MHz | 10.04 to 10.14 MHz | fast, tt | schematic |
-| fnotch_mm | 9.5 to 10.5 MHz | 9.89 to 10.24 MHz | samples 4 and 15 | schematic |
-| depth below the 1 MHz gain | at least 30 dB | 44.9 dB | slow | schematic |
-| depth_mm | at least 30 dB | 53.2 dB | sample 15 | schematic |
-| gain_1m | -1.5 to 1.5 dB | -0.29 dB | slow | schematic |
-| gain_50m | -1.5 to 1.5 dB | -0.25 dB | slow | schematic |
-| cal_cycles | at most 100 | 57 cycles | every corner | schematic |
-| hd3, 150 mVppd at 1 MHz | at most -40 dBc | -66.4 dBc | fast | schematic |
-| cmfb_pm, every node and the replica | at least 50 deg | 88.0 deg | slow | schematic |
-| startup, 2 us after a 1 us ramp | 0 nodes | 0 | every corner | schematic |
-| power, clock running | at most 2.5 mW | 1.99 mW | tt | schematic |
-| rej_10m (stretch, project) | at least 30 dB | 34.8 dB | slow | schematic |
-| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 10.30 MHz | slow, 1.55 V | schematic |
-| depth40 (stretch) | at least 40 dB | 44.9 dB | slow | schematic |
-| noise, 1 to 50 MHz, input-referred (estimate) | none | 476 uVrms | fast | schematic |
-| f_precal, mid code (information) | none | 7.66 to 10.38 MHz | slow, fast | schematic |
-| gm_compression (project) | at most 0.2 % | 0.17 % | fast | schematic |
-| node_match (project) | at most 10 fF | 6.7 fF | slow | schematic |
-| chop_residue (project) | at most 0.25 % | 0.10 % | fast | schematic |
-| cal_sequence (project) | 0 edges | 0 | tt (Icarus) | RTL |
-| startup_dc (project) | 0 nodes | 0 | every corner | schematic |
-| drift_cold (project), code held, -40 C | 9.5 to 10.5 MHz | 11.31 MHz, unmet | fast | schematic |
-| drift_hot (project), code held, 85 C | 9.5 to 10.5 MHz | 8.91 MHz, unmet | slow | schematic |
+| row | limit | worst figure | where | view | run |
+|-----|-------|--------------|-------|------|-----|
+| function_tt: calibrated notch | 9.5 to 10.5 MHz | 9.946 MHz | tt | extracted | CI |
+| fnotch: calibrated notch | 9.5 to 10.5 MHz | 9.946 to 10.025 MHz | tt, slow | extracted | CI |
+| fnotch_mm | 9.5 to 10.5 MHz | 9.755 to 10.074 MHz | samples 15 and 25 | extracted | CI |
+| depth below the 1 MHz gain | at least 30 dB | 43.2 dB | slow | extracted | CI |
+| depth_mm | at least 30 dB | 48.6 dB | sample 25 | extracted | CI |
+| gain_1m | -1.5 to 1.5 dB | -0.32 dB | slow | extracted | CI |
+| gain_50m | -1.5 to 1.5 dB | -0.27 dB | slow | extracted | CI |
+| cal_cycles | at most 100 | 57 cycles | every corner | extracted | CI |
+| hd3, 150 mVppd at 1 MHz | at most -40 dBc | -68.4 dBc | tt | extracted | CI |
+| cmfb_pm, every node and the replica | at least 50 deg | 88.0 deg | slow | schematic | CI |
+| startup, at the first fall of rep_rst | 0 checks over | 0 | every corner | extracted | CI |
+| power, clock running | at most 2.5 mW | 1.98 mW | tt | extracted | CI |
+| depth40 (stretch) | at least 40 dB | 43.2 dB | slow | extracted | CI |
+| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 9.744 MHz | slow, 1.55 V | extracted | CI |
+| noise, 1 to 50 MHz, input-referred (estimate) | none | 477 uVrms | fast | extracted | CI |
+| f_precal, mid code (information) | none | 7.69 to 10.39 MHz | slow, fast | extracted | CI |
+| area of the drawn core | none | 101,900 um2 | | layout | CI |
+| rej_10m (stretch, project) | at least 30 dB | 42.4 dB | slow | extracted | CI |
+| drift_cold (project), tracking, -40 C | 9.5 to 10.5 MHz | 9.941 MHz | tt | extracted | CI |
+| drift_hot (project), tracking, 85 C | 9.5 to 10.5 MHz | 10.105 MHz | slow | extracted | CI |
+| track_walk (project) | 0 steps | 0 | every corner | extracted | CI |
+| track_hold (project) | 0 steps | 0 | every corner | extracted | CI |
+| drift_cold_walk, drift_hot_walk (project) | 0 steps | 0 | every corner | extracted | CI |
+| cal_spur (project), no input | at most -60 dBc | -63.2 dBc | fast, sample 1 | extracted | CI |
+| gm_compression (project) | at most 0.2 % | 0.19 % | fast | schematic | CI |
+| node_match (project) | at most 10 fF | 4.4 fF | slow | extracted | CI |
+| chop_residue (project) | at most 0.25 % | 0.09 % | fast | schematic | CI |
+| cal_sequence (project) | 0 edges | 0 | tt (Icarus) | RTL | CI |
+| startup_dc (project) | 0 nodes | 0 | every corner | extracted | CI |
+| core f0 at code 24 (core configuration) | 9.5 to 10.5 MHz | 9.984 MHz | tt | extracted | CI |
 
-Not built yet, and on the pending list: the real-number model (model_fnotch), the logic bench
-and reset test (logic_bench, logic_reset), the controller's flow (flow_violations, flow_setup,
-flow_hold), the drawn core and its extracted runs, background recalibration (which drift_cold
-and drift_hot need), the crossing runs and the datasheet. At slow the DC operating point of the
-whole filter converges only through ngspice's transient fallback; this is open too.
+The drawn core passes its own sign-off (`signoff run signoff/core.toml`, SIGNOFF PASS in the
+same run): no DRC error in the kit's KLayout deck or in Magic, LVS matched on 374 devices and
+17 ports, 3756 fF of extracted wiring, and its planted fault (two bit switches exchanged in
+every array) caught by LVS. The layout is drawn by layout/core.tcl with Magic's device
+generators (`make layout`), and its picture is doc/core_layout.png (`make layout-png`).
+
+The crossing corners (slow against fast transistors, supplies and passives crossed) ran once
+outside CI with `make crossings`. Every row of the notch, hd3, cmfb and startup benches was
+met at all six, with the notch at 9.84 to 10.11 MHz. Their figures and the margins left are
+in Crossing runs, sections 2 and 3.
+
+The whole CI run took 33 minutes 39 seconds on 8 cores (234 CPU-minutes). That is over the
+30 minutes aimed at, and the tracking benches, which run after the notch bench's 46 runs, are
+the tail. The spur row takes two seeded mismatch runs a corner, and the tracking and drift
+runs take reltol 1e-3 (checked against 1e-4 at tt, same codes). Not built yet, and on the
+pending list: the real-number model (model_fnotch), the logic bench and reset test
+(logic_bench, logic_reset), the controller's flow (flow_violations, flow_setup, flow_hold),
+the model and logic faults, and the datasheet. The DC operating point of the whole filter
+converges only through ngspice's transient fallback, which stays open too. The replica is not
+drawn, so its node wiring is an estimate that stands for a copy of the core's.
 
 ## 4. Use
 

@@ -156,8 +156,11 @@ unmet carry their attempts here, numbered.
   sigma, more than twice the 1 % at 3 sigma of the budget.
 - Later: with the core extracted and the replica trimmed to it (F19) the corners land at 9.946,
   10.025 and 10.018 MHz, within 0.6 % (notch bench, `--samples 0`, extracted core), and the
-  crossing runs at 9.84 to 10.11 MHz (Crossing runs, section 2). The mismatch spread was not examined
-  again beyond the rows of the whole run.
+  crossing runs at 9.84 to 10.11 MHz (Crossing runs, section 2). Over the 40 samples at tt and
+  1.62 V the notch is 9.755 to 10.074 MHz, with a mean of 9.904 MHz and a sigma of 0.077 MHz
+  (0.78 %), and rej_10m is 30.0 dB at worst (sample 15), so the aim of 35 dB at every sample
+  is not met (whole run of CI, 2026-12-24, extracted core). The mean sits 1 % low at 1.62 V,
+  where the nominal corner at 1.8 V lands 0.5 % low.
 - Fix: none yet. Lowering the gm output node capacitance, or taking the swap's charge out, would
   shrink the largest systematic term; the node match and the ladder were left at their own
   equations. The random part needs its own budget check (replica-to-core Gm and comparator
@@ -238,6 +241,11 @@ unmet carry their attempts here, numbered.
   the die temperature takes its AC at the held code without a second run, the tracking and spur
   runs start from a steady supply (power-up is the notch bench's), and the spur row takes two
   seeded mismatch runs a corner in place of three, the fewest that signoff takes.
+  The tracking and drift runs take reltol 1e-3, which at tt gave the same codes as 1e-4 in
+  about two thirds of the time, and the tracking rows come first among the project's rows.
+- Outcome: the next whole run of CI (2026-12-24, clean clone) took 33 minutes 39 seconds (234
+  CPU-minutes), still over the 30 minutes aimed at. The 46 notch runs take about half of it
+  and the tracking runs start after them.
 
 ## Drawn core
 
