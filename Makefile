@@ -17,7 +17,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS      := build/layout/core.gds
 
-.PHONY: all deps rtl layout layout-png sim test pytest signoff pending crossings clean
+.PHONY: all deps rtl layout layout-png sim test pytest signoff pending crossings clean \
+        logic flow flow-png
 
 all: rtl layout
 
@@ -82,17 +83,23 @@ test: deps rtl pytest signoff pending
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# Four runs at a time: on this 8-core machine four ngspice runs of the notch
+# bench at once took 45 to 67 s each, five took 91 to 98 s and eight took about
+# 190 s, against 44 s for one alone. Beyond four the runs share memory and
+# cache, and the whole sign-off finishes later.
+SIGNOFF_JOBS ?= 4
+
 signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 #------------------------------------------------------------------------------
 # Crossing corners, outside CI (results in doc/crossings.md)
 #------------------------------------------------------------------------------
 CROSSINGS := slow_hot,fast_cold,fast_hot_1v62,slow_cold_1v98,slow_low_rc,fast_high_rc
-JOBS      ?= $(shell nproc)
+JOBS      ?= 4
 
 crossings: deps rtl layout
 	mkdir -p build
@@ -105,3 +112,55 @@ pending:
 
 clean:
 	rm -rf build
+
+#------------------------------------------------------------------------------
+# Datasheet plots and tables, from the last whole sign-off run
+#------------------------------------------------------------------------------
+# SIGNOFF_BUILD is the build/signoff folder of a whole `make test`, which may
+# lie in another checkout. The calibration waveform is simulated here at tt.
+SIGNOFF_BUILD ?= build/signoff
+PLOTS_RUN     ?= build/plots
+MODEL_RAMP    ?= build/model-records/records.txt
+
+.PHONY: plots
+
+plots: deps rtl layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	rm -rf $(PLOTS_RUN)
+	$(SIGNOFF) sim plots/notch.toml calwave --corner tt --samples 0 --out $(PLOTS_RUN)
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_BUILD) --calwave $(PLOTS_RUN) \
+	  --model-ramp $(MODEL_RAMP)
+
+#------------------------------------------------------------------------------
+# Long records through the real-number model, outside CI (doc/model_runs.md)
+#------------------------------------------------------------------------------
+.PHONY: model-records
+MODEL_RECORDS ?= build/model-records
+
+# Block runs at tt and -40, 27 and 85 C give the three parameter sets. The
+# tuning sweep uses the 27 C set and the temperature ramp all three.
+model-records: deps rtl layout
+	$(SIGNOFF) sim signoff/notch.toml model --corner tt --at temp=-40,27,85 \
+	  --samples 0 -j 2 --out $(MODEL_RECORDS)
+	$(PYTHON) -m meas.records $(MODEL_RECORDS)
+
+#------------------------------------------------------------------------------
+# Controller: bench, reset test, OpenROAD flow and its picture
+#------------------------------------------------------------------------------
+FLOW_GDS := build/flow/results/sky130hd/notch_cal/base/6_final.gds
+
+logic:
+	bash benches/logic/run.sh build/logic
+
+flow:
+	bash flow/run.sh build/flow
+
+$(FLOW_GDS): $(RTL) flow/config.mk flow/notch_cal.sdc flow/run.sh flow/slack.tcl
+	bash flow/run.sh build/flow
+
+# committed picture, made from the flow's GDS
+flow-png: doc/notch_cal_routed.png
+
+doc/notch_cal_routed.png: $(FLOW_GDS) flow/plot.py
+	$(PYTHON_EXE) flow/plot.py $< $@ 600

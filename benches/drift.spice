@@ -92,7 +92,7 @@ foreach bit 5 4 3 2 1 0
   alter vh$bit dc = $&level
 end
 alter vhrst dc = $supply_v
-ac dec 400 1Meg 60Meg
+ac dec 200 1Meg 60Meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)

@@ -10,6 +10,11 @@
 .include spice/notch.spice
 .param tramp=1u trelease=1.05u edge=100p
 
+* KLU in place of Sparse 1.3: the notch bench at tt on one thread took 37 s of
+* transient with KLU against 46 s with Sparse, and found the same code. The
+* noise bench does not include this file and keeps Sparse, as KLU breaks .noise.
+.options klu
+
 *------------------------------------------------------------------------------
 * Supply from 0 V, reference, source and ADC load
 *------------------------------------------------------------------------------

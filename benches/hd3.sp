@@ -4,6 +4,10 @@ hd3 bench: power-up and calibration, then a 1 MHz sine of 150 mVppd and a cohere
 *------------------------------------------------------------------------------
 .include benches/harness.spice
 .param tsine=4.2u
+
+* reltol 1e-3 over the project's 1e-4, in about two thirds of the CPU time.
+* Against 1e-4, hd3 moved by 0.01 dB at tt and fast.
+.options reltol=1e-3
 .csparam t_record={tsine+1.9u}
 .csparam t_stop={tsine+6u}
 

@@ -7,6 +7,13 @@ notch bench: power-up, calibration, then AC at the code found and at the mid cod
 .csparam t_stop={trelease+62/fclk}
 .csparam t_clock={1/fclk}
 
+* The calibration transient runs at reltol 1e-3, and both AC analyses return
+* to the project's 1e-4 before their operating points. Against 1e-4 for the
+* whole run, 41 of the 43 runs at tt, slow, fast and the 40 samples found the
+* same code, and samples 24 and 33 found one unit less, their last decision
+* lying within the solver's error of the threshold.
+.options reltol=1e-3
+
 * AC-only differential source at vcm
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
@@ -62,7 +69,11 @@ alter vhrst dc = $supply_v
 * Where the operating point falls back to a pseudo-transient, it follows each
 * source's waveform, so the supply ramp is replaced by a steady level.
 alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
-ac dec 400 100k 100Meg
+option reltol=1e-4
+
+* 200 points a decade: read again at every second point of the 46 sweeps of a
+* whole sign-off at 400, the notch moved by 42 Hz and the depth by 0.02 dB.
+ac dec 200 100k 100Meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)
@@ -74,7 +85,7 @@ alter vh3 dc = 0
 alter vh2 dc = 0
 alter vh1 dc = 0
 alter vh0 dc = 0
-ac dec 400 100k 100Meg
+ac dec 200 100k 100Meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let h_real = real(h)
 let h_imag = imag(h)
