@@ -46,7 +46,7 @@ belongs to a later stage is marked as such, and until then the item stands in th
      - The core arrays carry half a unit more fixed capacitance than the replica's, which turns
        truncation into rounding.
      - notch bench code and fnotch at each corner; a sweep of gm/C over the range with the
-       model (stage 3)
+       model, which lands up to two codes low at codes under 6 (F23, open)
    * - DR-4
      - At 95.5 mV DC the replica reads a compressed Gm, so the notch lands 2 % high.
      - Medium

@@ -40,6 +40,8 @@ the core for bring-up, and tracking walks on from it when it is released.
   iref 10 uA --> bias (vbn vbnc vbp vbpc, vcm = vdd/2)
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, characteristics and typical curves.
+
 ## 2. Ports
 
 The analog top level, the subcircuit notch in spice/notch.spice, has the ports below. The

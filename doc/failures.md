@@ -247,6 +247,19 @@ unmet carry their attempts here, numbered.
   CPU-minutes), still over the 30 minutes aimed at. The 46 notch runs take about half of it
   and the tracking runs start after them.
 
+### F24. Whole sign-off still over the time of CI
+- Seen: after F22 the whole run took 33 to 35 minutes. Eight ngspice runs at once each ran
+  about four times slower than one alone (notch bench at tt, 44 s alone against about 190 s
+  with seven others), while a pure CPU loop slowed by only 1.3 times, so the runs share memory
+  and cache rather than cores. The calibration transient spends most of its time in the 24 SAR
+  cycles, at about 170 time points after every rising clock edge, and takes 5.3 s for subcircuit
+  and parameter expansion before the first point.
+- Fix: sign-off runs four at a time (`SIGNOFF_JOBS`), which gave the best throughput on this
+  machine (four notch runs at once took 45 to 67 s each, five took 91 to 98 s). The harness
+  benches use KLU in place of Sparse 1.3 (notch transient 37 s against 46 s at tt, same code).
+  The notch calibration transient, hd3 and spur run at reltol 1e-3, each compared with 1e-4 in
+  its deck, and the notch bench's AC analyses return to 1e-4 and take 200 points a decade.
+
 ## Drawn core
 
 ### F16. Degeneration resistors drawn in pieces
@@ -311,3 +324,19 @@ unmet carry their attempts here, numbered.
   Nothing shows a latched or wrong state (row startup_dc, 0 nodes at slow).
 - Fix: none. It stays on the pending list. The benches read the fallback's solution, which
   agrees with the converged one to 0.1 mV on nodes 1 and 3.
+
+### F23. Replica match that moves with the code (found by the model)
+- Seen: the model's calibration over the tuning range (doc/model_runs.md, section 4, tt, no
+  comparator offset) finds the code one short of the rounding code at 60 of 201 points and two
+  short at 6, which all lie below code 6. In the model's parameters from the tt block runs
+  (`build/model-9`), sqrt(C1 C2) less half a unit minus the replica node is -49.5 fF at code 0,
+  -33.3 fF at code 4, -3.9 fF at code 24, +15.7 fF at code 42 and -22.0 fF at code 63.
+- Cause: in the drawn core the bottom plates of a bit that is off couple to the bottom plates of
+  the bits that are on (15.6 fF between bits 4 and 5 of one side) and to ground through their
+  wiring (68 fF on bit 5). The replica arrays are schematic and carry only the switch junction,
+  so the replica copies the core's node at the code where it was trimmed (24, row node_match)
+  and not at the others.
+- Fix: none yet. The replica arrays need the core arrays' bottom-plate wiring, drawn as a copy of
+  one core array or estimated per bit until the replica is drawn. Until then the calibrated
+  notch at low codes (low gm against the capacitance) can stand two codes high in
+  frequency.
