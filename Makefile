@@ -83,11 +83,10 @@ test: deps rtl pytest signoff pending
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Four runs at a time: on this 8-core machine four ngspice runs of the notch
-# bench at once took 45 to 67 s each, five took 91 to 98 s and eight took about
-# 190 s, against 44 s for one alone. Beyond four the runs share memory and
-# cache, and the whole sign-off finishes later.
-SIGNOFF_JOBS ?= 4
+# One run a core. On this 8-core machine with nothing else running, the notch
+# bench at tt with 8 samples (10 runs) took 137 s of wall time at -j 8 and
+# 205 s at -j 4 (2026-12-24), at 67 to 71 s of CPU a run either way.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \
@@ -99,7 +98,7 @@ signoff: rtl layout
 # Crossing corners, outside CI (results in doc/crossings.md)
 #------------------------------------------------------------------------------
 CROSSINGS := slow_hot,fast_cold,fast_hot_1v62,slow_cold_1v98,slow_low_rc,fast_high_rc
-JOBS      ?= 4
+JOBS      ?= $(shell nproc)
 
 crossings: deps rtl layout
 	mkdir -p build

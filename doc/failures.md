@@ -248,17 +248,21 @@ unmet carry their attempts here, numbered.
   and the tracking runs start after them.
 
 ### F24. Whole sign-off still over the time of CI
-- Seen: after F22 the whole run took 33 to 35 minutes. Eight ngspice runs at once each ran
-  about four times slower than one alone (notch bench at tt, 44 s alone against about 190 s
-  with seven others), while a pure CPU loop slowed by only 1.3 times, so the runs share memory
-  and cache rather than cores. The calibration transient spends most of its time in the 24 SAR
-  cycles, at about 170 time points after every rising clock edge, and takes 5.3 s for subcircuit
-  and parameter expansion before the first point.
-- Fix: sign-off runs four at a time (`SIGNOFF_JOBS`), which gave the best throughput on this
-  machine (four notch runs at once took 45 to 67 s each, five took 91 to 98 s). The harness
-  benches use KLU in place of Sparse 1.3 (notch transient 37 s against 46 s at tt, same code).
-  The notch calibration transient, hd3 and spur run at reltol 1e-3, each compared with 1e-4 in
-  its deck, and the notch bench's AC analyses return to 1e-4 and take 200 points a decade.
+- Seen: after F22 the whole run took 33 to 35 minutes. The calibration transient spends most
+  of its time in the 24 SAR cycles, at about 170 time points after every rising clock edge, and
+  takes 5.3 s for subcircuit and parameter expansion before the first point.
+- First fix, partly wrong: the benches that use the harness take KLU in place of Sparse 1.3
+  (notch transient 37 s against 46 s at tt, same code); the notch calibration transient, hd3 and
+  spur run at reltol 1e-3, each compared with 1e-4 in its deck; the notch bench's AC analyses
+  return to 1e-4 and take 200 points a decade. Sign-off was also set to four runs at a time,
+  from timings of eight notch runs at once (about 190 s each) that were taken while other
+  simulations shared the machine. A whole CI run with these settings, again with other work on
+  the machine, took 35 minutes.
+- Cause of the wrong setting: the timings were not taken on a quiet machine. Measured again with
+  nothing else running (notch bench at tt, 8 samples, 10 runs, `signoff sim --samples 8`),
+  -j 8 took 137 s of wall time and -j 4 took 205 s, at 67 to 71 s of CPU a run either way, and a
+  pure CPU loop slowed by 1.15 times at eight copies.
+- Fix: sign-off and the crossing runs use one run a core again (`SIGNOFF_JOBS`, `JOBS`).
 
 ## Drawn core
 
