@@ -40,7 +40,8 @@ the core for bring-up, and tracking walks on from it when it is released.
   iref 10 uA --> bias (vbn vbnc vbp vbpc, vcm = vdd/2)
 ```
 
-The datasheet, doc/datasheet.rst, gives the pins, operating conditions, characteristics and typical curves.
+The datasheet, floatless-notch: self-tuning 10 MHz notch filter IP, in the doc folder, gives the
+pins, operating conditions, characteristics and typical curves.
 
 ## 2. Ports
 
@@ -103,9 +104,9 @@ tt and 1.62 V.
 | startup, at the first fall of rep_rst | 0 checks over | 0 | every corner | extracted | CI |
 | power, clock running | at most 2.5 mW | 1.98 mW | tt | extracted | CI |
 | depth40 (stretch) | at least 40 dB | 43.2 dB | slow | extracted | CI |
-| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 9.744 MHz | slow, 1.55 V | extracted | CI |
+| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 9.736 MHz | slow, 1.55 V | extracted | CI |
 | noise, 1 to 50 MHz, input-referred (estimate) | none | 477 uVrms | fast | extracted | CI |
-| f_precal, mid code (information) | none | 7.69 to 10.39 MHz | slow, fast | extracted | CI |
+| f_precal, mid code (information) | none | 7.70 to 10.39 MHz | slow, fast | extracted | CI |
 | area of the drawn core | none | 101,900 um2 | | layout | CI |
 | rej_10m (stretch, project) | at least 30 dB | 42.4 dB | slow | extracted | CI |
 | drift_cold (project), tracking, -40 C | 9.5 to 10.5 MHz | 9.941 MHz | tt | extracted | CI |
@@ -113,13 +114,20 @@ tt and 1.62 V.
 | track_walk (project) | 0 steps | 0 | every corner | extracted | CI |
 | track_hold (project) | 0 steps | 0 | every corner | extracted | CI |
 | drift_cold_walk, drift_hot_walk (project) | 0 steps | 0 | every corner | extracted | CI |
-| cal_spur (project), no input | at most -60 dBc | -63.2 dBc | fast, sample 1 | extracted | CI |
+| cal_spur (project), no input | at most -60 dBc | -63.4 dBc | fast, sample 1 | extracted | CI |
 | gm_compression (project) | at most 0.2 % | 0.19 % | fast | schematic | CI |
 | node_match (project) | at most 10 fF | 4.4 fF | slow | extracted | CI |
 | chop_residue (project) | at most 0.25 % | 0.09 % | fast | schematic | CI |
 | cal_sequence (project) | 0 edges | 0 | tt (Icarus) | RTL | CI |
 | startup_dc (project) | 0 nodes | 0 | every corner | extracted | CI |
 | core f0 at code 24 (core configuration) | 9.5 to 10.5 MHz | 9.984 MHz | tt | extracted | CI |
+| model_fnotch: model against the transistors, same code | at most 2 % | 0.034 % | slow | model, extracted | CI |
+| model_cal_fnotch (project): model after notch_cal | 9.5 to 10.5 MHz | 9.873 MHz | slow | model | CI |
+| logic_bench: controller around the model | 0 failures | 0 | Icarus | RTL, model | CI |
+| logic_reset: outputs unknown after reset | 0 outputs | 0 | Icarus | RTL | CI |
+| flow_violations: routed controller, DRC and antenna | 0 | 0 | routed | gates | CI |
+| flow_setup: worst setup slack, 5 % derate | at least 0 ns | 33.72 ns | slow | gates | CI |
+| flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.138 ns | fast | gates | CI |
 
 The drawn core passes its own sign-off (`signoff run signoff/core.toml`, SIGNOFF PASS in the
 same run): no DRC error in the kit's KLayout deck or in Magic, LVS matched on 374 devices and
@@ -132,15 +140,16 @@ outside CI with `make crossings`. Every row of the notch, hd3, cmfb and startup 
 met at all six, with the notch at 9.84 to 10.11 MHz. Their figures and the margins left are
 in Crossing runs, sections 2 and 3.
 
-The whole CI run took 33 minutes 39 seconds on 8 cores (234 CPU-minutes). That is over the
-30 minutes aimed at, and the tracking benches, which run after the notch bench's 46 runs, are
-the tail. The spur row takes two seeded mismatch runs a corner, and the tracking and drift
-runs take reltol 1e-3 (checked against 1e-4 at tt, same codes). Not built yet, and on the
-pending list: the real-number model (model_fnotch), the logic bench and reset test
-(logic_bench, logic_reset), the controller's flow (flow_violations, flow_setup, flow_hold),
-the model and logic faults, and the datasheet. The DC operating point of the whole filter
-converges only through ngspice's transient fallback, which stays open too. The replica is not
-drawn, so its node wiring is an estimate that stands for a copy of the core's.
+The whole CI run took 20 minutes 15 seconds on 8 cores, and one notch run takes about 71 s of
+CPU with seven others beside it (user time of ten runs at -j 8). The model rows compare the
+real-number model with the transistor AC of the whole IP at seven codes, and its parameters come
+from block runs at the same corner (Real-number model of the notch filter, sections 1 and 2).
+The controller's rows run in Icarus and in the kit's OpenROAD flow for sky130_fd_sc_hd at its
+slow and fast corners. Two items stay on the pending list. The DC operating point of the whole
+filter converges only through ngspice's transient fallback, and the model's calibration over
+the tuning range lands up to two codes low at the lowest codes, because the schematic replica
+arrays lack the drawn core's bottom-plate wiring. The replica is not drawn, so its node wiring
+is an estimate that stands for a copy of the core's.
 
 ## 4. Use
 
@@ -154,8 +163,10 @@ Two commands do all the set-up and work:
 `bash .ci/run` installs the packages that these need and runs `make test`. Both commands use
 ngspice 45, Icarus Verilog, Verilator (through ngspice's vlnggen) and Magic with the SKY130 PDK
 as installed on the machine, and .ci/run stops at once if one of them is missing. Other runs are
-make targets: `make crossings` runs the crossing corners, and `make layout-png` draws the layout
-picture again with KLayout's Python module.
+make targets: `make crossings` runs the crossing corners, `make model-records` the model's long
+records, `make plots SIGNOFF_BUILD=DIR` the datasheet's plots and tables from a whole sign-off,
+`make logic` and `make flow` the controller's bench and flow alone, and `make layout-png` and
+`make flow-png` the pictures of the core and of the routed controller.
 
 The project needs the sign-off tool `signoff` on the path. It judges every locked row of the specification at the corners and
 over the mismatch set, and the drawn core's DRC, LVS and extracted row. Only a last line of
@@ -170,10 +181,13 @@ The table below lists where each part lives.
 |----------------|----------|
 | spice/         | one cell a file: leaf cells (ota, cmfb, cmfb1, bias, cap_array, refgen, replica_sw, strongarm, cmp_dummy, dbuf) and levels that only wire leaves (gm1, gm3, gm5, core, biquad, replica, notch) |
 | rtl/           | notch_cal.sv, the calibration and tracking controller |
+| model/         | real-number model of the biquad, replica and comparator, and its benches |
+| flow/          | OpenROAD flow of notch_cal (configuration, constraints, slack report, picture) |
+| plots/         | configuration and deck of the datasheet's calibration waveform |
 | layout/        | core.tcl, the resonator core drawn with Magic's device generators, and plot.py for its picture |
 | benches/       | ngspice testbenches, the d_cosim wrapper of the controller and the power-up harness |
 | meas/          | measurement code run after the benches (notch, tracking, spurs, harmonic distortion, phase margin) |
 | tests/         | pytest tests of the measurement code; cases/ holds inputs written for them, faults/ the planted faults |
 | signoff/       | sign-off configurations of the IP and the drawn core, the locked limits and the pending list |
 | crossings/     | configuration of the crossing corners, which includes the IP's own |
-| doc/           | design review, design failures, crossing runs and the layout picture |
+| doc/           | datasheet and its plots (plots.py), design review, design failures, crossing runs, model records |
