@@ -161,5 +161,5 @@ $(FLOW_GDS): $(RTL) flow/config.mk flow/notch_cal.sdc flow/run.sh flow/slack.tcl
 # committed picture, made from the flow's GDS
 flow-png: doc/notch_cal_routed.png
 
-doc/notch_cal_routed.png: $(FLOW_GDS) flow/plot.py
-	$(PYTHON_EXE) flow/plot.py $< $@ 600
+doc/notch_cal_routed.png: $(FLOW_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 600 $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp

@@ -184,7 +184,7 @@ The table below lists where each part lives.
 | model/         | real-number model of the biquad, replica and comparator, and its benches |
 | flow/          | OpenROAD flow of notch_cal (configuration, constraints, slack report, picture) |
 | plots/         | configuration and deck of the datasheet's calibration waveform |
-| layout/        | core.tcl, the resonator core drawn with Magic's device generators, and plot.py for its picture |
+| layout/        | core.tcl, the resonator core drawn with Magic's device generators, and plot.py for the pictures of the core and of the routed controller |
 | benches/       | ngspice testbenches, the d_cosim wrapper of the controller and the power-up harness |
 | meas/          | measurement code run after the benches (notch, tracking, spurs, harmonic distortion, phase margin) |
 | tests/         | pytest tests of the measurement code; cases/ holds inputs written for them, faults/ the planted faults |
