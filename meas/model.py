@@ -366,12 +366,16 @@ def run_spice(deck, folder, header, netlist):
     return text
 
 
-def run_model(folder, parameter_file, fclk, codes):
-    image = folder / "notch_model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL_SOURCES)],
+def compile_sources(image, sources):
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise DataError(f"iverilog: {compiled.stderr.strip()[:300]}")
+    return image
+
+
+def run_model(folder, parameter_file, fclk, codes):
+    image = compile_sources(folder / "notch_model.vvp", MODEL_SOURCES)
     result = folder / "model_out.txt"
     log = folder / "model.log"
     arguments = ["vvp", "-n", str(image), f"+params={parameter_file}", f"+fclk={fclk:g}",

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .model import ROOT, DataError
+from .model import ROOT, DataError, compile_sources
 
 RECORD_SOURCES = [ROOT / "model" / "notch_records_tb.sv", ROOT / "model" / "notch_model.sv",
                   ROOT / "rtl" / "notch_cal.sv"]
@@ -99,11 +99,7 @@ def ramp_figures(target, samples, steps):
 
 def run(folder, arguments):
     folder = Path(folder)
-    image = folder / "notch_records.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, RECORD_SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise DataError(f"iverilog: {compiled.stderr.strip()[:300]}")
+    image = compile_sources(folder / "notch_records.vvp", RECORD_SOURCES)
     result = folder / "records.txt"
     log = folder / "records.log"
     with open(log, "w") as output:
