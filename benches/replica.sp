@@ -59,6 +59,8 @@ vos gin_p gin_os dc 5m
 xgm vdd vss gin_os gin_n gout_p gout_n vcm vbn vbnc vbp vbpc gm1
 xcp outp vss b0 b1 b2 b3 b4 b5 cap_array nfix={nfix}
 xcn outn vss b0 b1 b2 b3 b4 b5 cap_array nfix={nfix}
+xwp outp vss xcp.bot0 xcp.bot1 xcp.bot2 xcp.bot3 xcp.bot4 xcp.bot5 array_wiring
+xwn outn vss xcn.bot0 xcn.bot1 xcn.bot2 xcn.bot3 xcn.bot4 xcn.bot5 array_wiring
 xdummy vdd vss outp outn dummy_out dummy_out vcm vbn vbnc vbp vbpc gm1
 .ends replica_offset
 

@@ -39,7 +39,10 @@ IP_NAMES = tuple(f"{name}_code{code}" for code in FIT_CODES
                  for name in ("c1", "g1", "crep", "gm21", "gm21_phase", "c2", "g2", "gm12", "gm12_phase")) + (
     "c3_node", "g_replica")
 REPLICA_NAMES = ("ramp_code24", "start_code24", "vin_window", "vth_window")
-ARRAYS = {"c1": ("core", ("n1p", "n1n")), "c2": ("core", ("n2p", "n2n")), "crep": ("cap_array", ("top",))}
+# Each array map is read from these subcircuits at these nodes. The replica's
+# arrays are schematic, and array_wiring carries the wiring of a drawn one.
+ARRAYS = {"c1": (("core",), ("n1p", "n1n")), "c2": (("core",), ("n2p", "n2n")),
+          "crep": (("cap_array", "array_wiring"), ("top",))}
 PAIRS = [(j, k) for j in range(6) for k in range(j + 1, 6)]
 ARRAY_NAMES = ("fixed", *(f"top{b}" for b in range(6)), *(f"ground{b}" for b in range(6)),
                *(f"couple{j}{k}" for j, k in PAIRS))
@@ -190,9 +193,9 @@ def error_pct(value, reference):
     return 100.0 * (value / reference - 1.0)
 
 
-def array_parameters(netlist_text, subckt, nodes, c_unit, junction):
+def array_parameters(netlist_text, subckts, nodes, c_unit, junction):
     """Top, ground and coupling capacitances of each bit, the mean of the array's sides."""
-    lines = subckt_lines(netlist_text, subckt)
+    lines = [line for subckt in subckts for line in subckt_lines(netlist_text, subckt)]
     sides = [array_network(lines, node) for node in nodes]
     top = [np.mean([side["units"][b] * c_unit + side["wire_top"][b] for side in sides]) for b in range(6)]
     ground = [np.mean([side["wire_ground"][b] + side["width"][b] * junction for side in sides]) for b in range(6)]
@@ -217,8 +220,8 @@ def parameters(unit, block, netlist_text):
     for name in ("gm12", "gm21"):
         found[f"{name}_core"] = float(np.mean([block[f"{name}_code{code}"] for code in FIT_CODES]))
     fits = {}
-    for array, (subckt, nodes) in ARRAYS.items():
-        top, ground, couple = array_parameters(netlist_text, subckt, nodes, c_unit, junction)
+    for array, (subckts, nodes) in ARRAYS.items():
+        top, ground, couple = array_parameters(netlist_text, subckts, nodes, c_unit, junction)
         # what the array does not hold (fixed plates, transconductors, dummies) is the fixed part
         rest = [block[f"{array}_code{code}"] - network_cap(code, 0.0, top, ground, couple) for code in FIT_CODES]
         fixed = float(np.mean(rest))

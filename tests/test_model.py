@@ -57,6 +57,16 @@ def test_array_with_a_missing_bit_fails():
         model.array_network(model.subckt_lines(text, "arr"), "n1")
 
 
+def test_replica_array_map_takes_its_wiring():
+    text = "\n".join((model.ROOT / "spice" / f"{name}.spice").read_text() for name in ("cap_array", "array_wiring"))
+    subckts, nodes = model.ARRAYS["crep"]
+    lines = [line for name in subckts for line in model.subckt_lines(text, name)]
+    network = model.array_network(lines, nodes[0])
+    assert network["units"] == [1, 2, 4, 8, 16, 32]
+    assert all(value > 0 for value in network["wire_top"] + network["wire_ground"])
+    assert network["couple"][4, 5] == network["couple"][5, 4] > 0
+
+
 @pytest.mark.parametrize("per_um", [0.3e-15, 0.9e-15])
 def test_junction_from_an_array_reading(per_um):
     units = [2 ** b for b in range(6)]

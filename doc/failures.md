@@ -180,6 +180,64 @@ unmet carry their attempts here, numbered.
   rej_10m of 42.8, 42.4 and 50.8 dB (`signoff sim signoff/notch.toml notch --corner
   tt,slow,fast --samples 0`, extracted core). The wiring estimate stands until the replica is
   drawn.
+- Later: F23 moves the bottom-plate part of the estimate into the replica arrays and trims both
+  again (31.10 units, 172.2 fF).
+
+### F23. Replica match that moves with the code (found by the model)
+- Seen: the model's calibration over the tuning range (doc/model_runs.md, section 4, tt, no
+  comparator offset, `build/model-records-1`) found the code one short of the rounding code at
+  60 of 201 points and two short at 6, which all lie below code 6. In the model's parameters
+  from the tt block runs (`build/model-9`), sqrt(C1 C2) less half a unit minus the replica node
+  was -49.5 fF at code 0, -33.3 fF at code 4, -3.9 fF at code 24, +15.7 fF at code 42 and
+  -22.0 fF at code 63.
+- Cause: in the drawn core the bottom plates of a bit that is off couple to the bottom plates of
+  the bits that are on (15.6 fF between bits 4 and 5 of one side) and to ground (68 fF on bit
+  5 with its switch junction), and the top-plate straps add 1.9 fF a unit between the node and
+  each bottom plate. The replica arrays are schematic and carried only the switch junction at
+  their bottom plates, so the replica copied the core's node at the code where it was trimmed
+  (24, row node_match) and not at the others.
+- Attempt 1 (fix): each replica array carries `spice/array_wiring.spice`, a copy of one drawn
+  array's bottom-plate wiring read from the extracted core of `build/nodecap-f23-base-tt`
+  (2026-12-24). It holds the six top-plate straps (2.0 to 59.8 fF, 120 fF in all), the six
+  wires to ground (4.1 to 52.9 fF) and the fifteen couplings between bottom plates (up to
+  24.4 fF, bits 3 and 4). The four core arrays agree to 0.01 fF. cap_array is shared by the
+  core schematic and its layout and stays as it is, so the wiring reaches the replica's bottom
+  plates by their names inside each instance (xcp.bot0). The model reads the replica map from
+  cap_array and array_wiring together. With the wiring in, the replica read 139 fF heavy at
+  code 24, and the trim was done again, to a fixed part of 31.10 units (was 31.66) and node
+  wiring of 172.2 fF (was 295.5 fF). node_match then reads -4.2 fF at tt, +4.3 fF at slow and
+  +4.0 fF at fast (`signoff sim signoff/notch.toml nodecap --corner tt,slow,fast --samples 0`,
+  `build/nodecap-f23`, against -4.3, +4.4 and +4.2 fF before).
+- Result: the model bench at tt (`build/model-f23`) reads the match at -4.5, -3.9, -3.6 and
+  -3.4 fF at codes 0, 21, 42 and 63, and the map holds it within -4.5 to -3.4 fF at every code
+  (+4.2 to +5.2 fF at slow and +3.6 to +4.9 fF at fast, `build/model-f23-slow` and
+  `build/model-f23-fast`). The tuning-range record (`make model-records
+  MODEL_RECORDS=build/model-records-f23`) finds the code at most one from the rounding code with
+  no offset (54 points at -1, none at -2) and with -2 mV (49 points at +1). The notch bench
+  (`signoff sim signoff/notch.toml notch --corner C --samples 0`, `build/notch-f23-C`, extracted
+  core) gives the results in the table below, each before and then after. The figures before
+  come from runs of the previous commit (`build/notch-f23-base-tt`, `build/notch-f23-base-slow`,
+  and for fast `build/base-src/build/notch-base-fast` in a copy of that commit).
+
+  | Corner | Code | fnotch (MHz) | Depth (dB) | rej_10m (dB) |
+  |---|---|---|---|---|
+  | tt | 21, then 21 | 9.946, then 9.946 | 53.6, then 53.6 | 42.8, then 42.8 |
+  | slow | 13, then 14 | 10.025, then 9.871 | 43.2, then 43.2 | 42.4, then 35.1 |
+  | fast | 35, then 35 | 10.018, then 10.018 | 55.6, then 55.6 | 50.8, then 50.8 |
+
+  Slow moved up one code, away from its rounding code of 13. Near codes 12 to 15 the old
+  replica read 1 to 7 fF heavy at slow, and it now reads 4.6 fF light (model parameters of
+  `build/base-src/build/model-base-slow`, a copy of the previous commit, and of
+  `build/model-f23-slow`). That moved the last decision of the SAR. The model at slow finds
+  code 14 before and after.
+- Left open: with +2 mV of comparator offset the record still finds the code two short at 6
+  points, at codes 41 to 56. The code lies below the continuous code by 0.23 LSB on average at
+  codes under 10 and by 0.40 LSB above code 50, and a fixed offset costs more LSB at high codes,
+  where the unit is a smaller share of the node. The same record with the replica's fixed part
+  lightened by 3.9 fF in the three parameter files, which puts the match within 0.6 fF at every
+  code, still finds one point two short (`python3 -m meas.records build/diag-f23/light`), so
+  this bias is not the node match. Its source is not found (F15 lists the replica's other
+  terms).
 
 ## Power-up harness and benches
 
@@ -328,19 +386,3 @@ unmet carry their attempts here, numbered.
   Nothing shows a latched or wrong state (row startup_dc, 0 nodes at slow).
 - Fix: none. It stays on the pending list. The benches read the fallback's solution, which
   agrees with the converged one to 0.1 mV on nodes 1 and 3.
-
-### F23. Replica match that moves with the code (found by the model)
-- Seen: the model's calibration over the tuning range (doc/model_runs.md, section 4, tt, no
-  comparator offset) finds the code one short of the rounding code at 60 of 201 points and two
-  short at 6, which all lie below code 6. In the model's parameters from the tt block runs
-  (`build/model-9`), sqrt(C1 C2) less half a unit minus the replica node is -49.5 fF at code 0,
-  -33.3 fF at code 4, -3.9 fF at code 24, +15.7 fF at code 42 and -22.0 fF at code 63.
-- Cause: in the drawn core the bottom plates of a bit that is off couple to the bottom plates of
-  the bits that are on (15.6 fF between bits 4 and 5 of one side) and to ground through their
-  wiring (68 fF on bit 5). The replica arrays are schematic and carry only the switch junction,
-  so the replica copies the core's node at the code where it was trimmed (24, row node_match)
-  and not at the others.
-- Fix: none yet. The replica arrays need the core arrays' bottom-plate wiring, drawn as a copy of
-  one core array or estimated per bit until the replica is drawn. Until then the calibrated
-  notch at low codes (low gm against the capacitance) can stand two codes high in
-  frequency.

@@ -38,7 +38,7 @@ decks are run by the `model` command bench at the same corner.
 | c_unit | MIM unit plate | `benches/model_unit.sp`, cap_array with unit-size fixed plates, every bit on, divided by 71 |
 | gm12_core, gm21_core | Gm of g12 and g21 in place on the drawn core | `benches/model_ip.sp`, current in the short of the node each one drives |
 | c1_*, c2_* | array maps of nodes 1 and 2 | bits, units and wire capacitors from the extracted core, switch junction from the unit deck, fixed part from the node readings of `benches/model_ip.sp` at codes 0, 21, 42 and 63 |
-| crep_* | array map of the replica node, integrating | the same from the schematic cap_array and the replica node readings |
+| crep_* | array map of the replica node, integrating | the same from the schematic cap_array with its estimated wiring (`spice/array_wiring.spice`) and the replica node readings |
 | c3_node | node 3 with the ADC load | `benches/model_ip.sp` |
 | g_replica | replica node conductance while integrating | `benches/model_ip.sp`, 1 kHz |
 | vos_replica | replica gm offset | 0, since chopping removes it |
@@ -58,22 +58,23 @@ notch of each sweep is compared with the transistor AC of the filter at the same
 `benches/model_ip.sp` on the whole IP with the core extracted. Codes 0, 21, 42 and 63 also set
 the fixed parts of the maps, and codes 10, 32 and 53 are predicted by the maps alone. The
 figures below come from `signoff sim signoff/notch.toml model --corner C --samples 0`, runs
-`build/model-9` (tt) and `build/model-8-slow`, `build/model-8-fast`, on 2026-12-24. The core is
-extracted and the other cells are schematic.
+`build/model-f23` (tt), `build/model-f23-slow` and `build/model-f23-fast`, on 2026-12-24, with
+the replica as F23 left it. The core is extracted and the other cells are schematic.
 
 | Corner | fnotch_err_pct (worst of 7 codes) | Model code | Transistor code | cal_fnotch_mhz | ramp_err_pct | gm12_core / gm_unit | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 0.019 | 21 | 21 | 9.946 | -0.81 | 1.0004 | 26 s |
-| slow | 0.034 | 14 | 13 | 9.872 | +0.62 | 0.9836 | 31 s |
-| fast | 0.016 | 34 | 35 | 10.115 | -0.54 | 1.0101 | 26 s |
+| tt | 0.019 | 20 | 21 | 10.092 | -0.81 | 1.0004 | 34 s |
+| slow | 0.034 | 14 | 14 | 9.872 | +0.62 | 0.9836 | 35 s |
+| fast | 0.016 | 34 | 35 | 10.115 | -0.54 | 1.0101 | 29 s |
 
-The transistor code is the one that the notch bench found in the CI run of 5b616e8. The model's
+The transistor code is the one that the notch bench found in runs `build/notch-f23-C`
+(`signoff sim signoff/notch.toml notch --corner C --samples 0`, 2026-12-24). The model's
 tones and the zeros of its node equations agree within 0.022 % at every code and corner. The array maps
 fit the node readings within 0.05 fF at the three corners.
 
 Two differences are left. The replica ramp of the model over one window at code 24 differs from
 the transistor replica (`benches/model_replica.sp`) by -0.81 % at tt, +0.62 % at slow and
--0.54 % at fast, so the model calibrates one code away from the transistors at slow and at fast.
+-0.54 % at fast, so the model calibrates one code away from the transistors at tt and at fast.
 The cause is not found. Gm, Vin, Vth, the leak and the node capacitance each come from their own
 reading, so the difference lies in the window itself (switch timing, charge at the edges) or in
 the large-signal node capacitance over the ramp. Notch depth is not compared, and the excess
@@ -89,16 +90,17 @@ wire capacitors replaced both.
 ## 3. Planted fault
 
 `tests/faults/replica_arrays_default_fixed.patch` drops the nfix override of both replica arrays,
-so they take cap_array's default fixed part of 41.5 units in place of 31.66. The model's block
+so they take cap_array's default fixed part of 41.5 units in place of 31.10. The model's block
 runs carry the heavier replica node into the model, which then calibrates the core light. The
 row model_cal_fnotch fails at every corner, as the table below gives (a copy of the project with
-the patch applied, `signoff sim signoff/notch.toml model --corner C --samples 0`, 2026-12-24).
+the patch applied in `build/fault-src`, `signoff sim signoff/notch.toml model --corner
+tt,slow,fast --samples 0`, run `build/fault-src/build/model-fault`, 2026-12-24).
 
 | Corner | Model code | cal_fnotch_mhz | model_fnotch |
 |---|---|---|---|
-| tt | 11 | 11.626 | 0.019 % |
-| slow | 4 | 11.914 | 0.034 % |
-| fast | 23 | 11.404 | 0.016 % |
+| tt | 10 | 11.786 | 0.019 % |
+| slow | 5 | 11.661 | 0.034 % |
+| fast | 22 | 11.517 | 0.016 % |
 
 ## 4. Calibration over the tuning range
 
@@ -106,19 +108,24 @@ This record runs outside CI. It uses the 27 C parameter set of `make model-recor
 gm_scale steps gm/C from 0.65 to 1.5 times nominal in 200 steps, and notch_cal calibrates the
 model from reset at each step, with a comparator offset of 0, +2 mV and -2 mV. The rounding code
 is the code nearest the continuous code whose notch is exactly 10 MHz. The command
-`make model-records MODEL_RECORDS=build/model-records-1` ran on 2026-12-24, and its results are
-given in the table below.
+`make model-records MODEL_RECORDS=build/model-records-f23` ran on 2026-12-24, with the replica
+arrays carrying their estimated wiring (F23), and its results are given in the table below.
 
 | Offset | Points at -2 LSB | at -1 LSB | at 0 | at +1 LSB | Worst |
 |---|---|---|---|---|---|
-| 0 mV | 6 | 60 | 128 | 7 | -2 LSB at gm/C 0.718 (code 0, rounding code 2) |
-| +2 mV | 21 | 125 | 55 | 0 | -2 LSB at gm/C 0.718 (code 0, rounding code 2) |
-| -2 mV | 1 | 23 | 112 | 65 | -2 LSB at gm/C 0.731 (code 1, rounding code 3) |
+| 0 mV | 0 | 54 | 147 | 0 | -1 LSB at gm/C 0.701 (code 0, rounding code 1) |
+| +2 mV | 6 | 147 | 48 | 0 | -2 LSB at gm/C 1.300 (code 41, rounding code 43) |
+| -2 mV | 0 | 0 | 152 | 49 | +1 LSB at gm/C 0.727 (code 3, rounding code 2) |
 
-With no offset the code is found one short over part of each code step, and two short below
-code 6. This is a design failure of the replica match (F23): the match holds at code 24, where
-it was trimmed, but moves by -50 to +16 fF over the codes. The offsets of 2 mV move the code by
-about half an LSB, as expected from 2 mV against a Vth of 292 mV.
+With no offset the code is never more than one from the rounding code. A calibration that
+rounds exactly would leave the code on the continuous code on average, and this one leaves it
+0.23 LSB below under code 10 and 0.40 LSB below above code 50. The offsets of 2 mV move the code
+by about 0.35 LSB under code 10 and 0.75 LSB above code 50, because 2 mV against a Vth of
+292 mV is a fixed share of the node, which holds more units at high codes. Together these leave
+six points two short at +2 mV, all between codes 41 and 56 (F23). The earlier record
+(`build/model-records-1`, the replica without its array wiring) found two short at 6, 21 and 1
+points with no offset, +2 mV and -2 mV, the worst at codes 0 and 1, because the replica match
+then moved by -50 to +16 fF over the codes.
 
 ## 5. Tracking through a temperature ramp
 
@@ -126,18 +133,19 @@ This record runs outside CI in the same command as section 4. The three paramete
 from the model bench at tt and -40, 27 and 85 C, and each parameter follows a quadratic through
 them. The model starts up at -40 C, holds for 100 us, warms to 85 C over 250 us, holds for
 100 us, cools to -40 C over 250 us and holds for 100 us, with tracking on. The notch is the zero
-of the node equations at the core code every 0.5 us. The results are given in the table below.
+of the node equations at the core code every 0.5 us. The results of run
+`build/model-records-f23` are given in the table below.
 
 | Figure | Result |
 |---|---|
-| worst notch error against 10 MHz | -1.06 % |
+| worst notch error against 10 MHz | +1.34 % |
 | largest core step | 1 code |
 | core steps at constant temperature (more than 10 us into a hold) | 0 |
 | core steps in the first 10 us of a hold | 0 |
 | core steps on the ramps | 16 (codes 25 to 17 and back) |
 
-The start-up codes from the three block runs are 25 at -40 C, 21 at 27 C and 17 at 85 C, and
-the model's calibrated notch there is 10.075, 9.946 and 9.975 MHz.
+The start-up codes from the three block runs are 25 at -40 C, 20 at 27 C and 17 at 85 C, and
+the model's calibrated notch there is 10.075, 10.092 and 9.975 MHz.
 
 ## 6. Not run
 
