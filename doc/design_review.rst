@@ -46,7 +46,8 @@ belongs to a later stage is marked as such, and until then the item stands in th
      - The core arrays carry half a unit more fixed capacitance than the replica's, which turns
        truncation into rounding.
      - notch bench code and fnotch at each corner; a sweep of gm/C over the range with the
-       model, which lands up to two codes low at codes under 6 (F23, open)
+       model, which finds the code within one of the rounding code with no comparator offset,
+       and two low at 6 of 201 points with +2 mV (F23)
    * - DR-4
      - At 95.5 mV DC the replica reads a compressed Gm, so the notch lands 2 % high.
      - Medium

@@ -184,7 +184,7 @@ unmet carry their attempts here, numbered.
   again (31.10 units, 172.2 fF).
 
 ### F23. Replica match that moves with the code (found by the model)
-- Seen: the model's calibration over the tuning range (doc/model_runs.md, section 4, tt, no
+- Seen: the model's calibration over the tuning range (Real-number model of the notch filter, section 4, tt, no
   comparator offset, `build/model-records-1`) found the code one short of the rounding code at
   60 of 201 points and two short at 6, which all lie below code 6. In the model's parameters
   from the tt block runs (`build/model-9`), sqrt(C1 C2) less half a unit minus the replica node
