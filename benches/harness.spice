@@ -30,6 +30,13 @@ cadn outn 0 {cadc}
 xdut vdd 0 inp inn outp outn iref vcm core0 core1 core2 core3 core4 core5
 + rep0 rep1 rep2 rep3 rep4 rep5 rep_rst chop inen strobe cmp notch
 
+* ngspice's gmin and source stepping lose the operating point of the whole IP
+* at slow and fall back to a pseudo-transient, which leaves the off bottom
+* plates wherever it ends. A rough map of the analog nodes lets Newton converge
+* (failure note F13). Write it again with benches/nodeset.py after a change to
+* the circuit. A stale map only brings the fallback back.
+.include benches/nodeset.spice
+
 *------------------------------------------------------------------------------
 * Clock and reset
 *------------------------------------------------------------------------------

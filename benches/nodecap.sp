@@ -37,6 +37,9 @@ rvin xdut.vinp xdut.vinn 1e-3
 
 xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
 
+* Starting levels for the operating point at slow (failure note F13)
+.include benches/nodeset.spice
+
 * The replica outputs have almost no DC path while integrating, so bench
 * resistors hold them at a copy of vcm, which keeps the bench off the vcm
 * divider. A resistor adds only to the real part of the admittance, and the
@@ -50,9 +53,8 @@ rrn xdut.repn hold {rhold}
 * Bench probes: +1 A AC into the p side and -1 A into the n side of one node at a
 * time, with every other filter node shorted differentially by 1 mohm, so that each
 * reading is the node's own admittance. A short from p to n leaves the balanced
-* operating point alone, so the DC solution (or the pseudo-transient one that
-* ngspice falls back to at slow) is the filter's own. The shorts are switched with
-* alter between sweeps.
+* operating point alone, so the DC solution is the filter's own. The shorts are
+* switched with alter between sweeps.
 i1p 0 xdut.xfilter.n1p dc 0 ac 0
 i1n 0 xdut.xfilter.n1n dc 0 ac 0
 i2p 0 xdut.xfilter.n2p dc 0 ac 0

@@ -36,6 +36,9 @@ ccmp cmp 0 5f
 
 xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 rep_rst chop inen strobe cmp notch
 
+* Starting levels for the operating point at slow (failure note F13)
+.include benches/nodeset.spice
+
 .control
 ac lin 1 1Meg 1Meg
 let gain = mag(v(outp)-v(outn))

@@ -264,6 +264,84 @@ unmet carry their attempts here, numbered.
   pure CPU loop slowed by 1.15 times at eight copies.
 - Fix: sign-off and the crossing runs use one run a core again (`SIGNOFF_JOBS`, `JOBS`).
 
+### F13. DC operating point at slow
+- Seen: at slow the operating point of the whole filter converges only through ngspice's
+  transient fallback (notch, noise, nodecap and dcop benches; signoff notes each). The bias
+  cell, one unit, the core alone, one gm5 group and the replica with its ladder each converge
+  at slow; the biquad as a whole does not.
+- Attempt 1 (first cut): on the biquad alone, more iterations, more gmin and source steps, a
+  1 Tohm shunt on every node and a larger gmin. None converged.
+- Attempt 2 (dcop bench deck at slow, run by hand in ngspice, 2026-12-24): the fallback's own
+  solution was written out and given back as `.nodeset`. With every node set, Newton converges
+  at once, and it still does with the 36 array bottom plates left out. So the fallback's
+  solution is a fixed point of Newton and no second state is involved. Leaving out only the
+  core's inner nodes, or only the replica's, brings the fallback back, and so does a nodeset of
+  just the filter and replica nodes from the start-up transient. KLU, 2000 iterations with 200
+  gmin and source steps, and a 1 Gohm shunt on every node each fell back too.
+- Attempt 3 (dcop bench deck at slow from `build/dcop-f13-1`, run by hand in ngspice in
+  `build/f13-try`, 2026-12-24). Each of these still fell back:
+  - a `.nodeset` of the 36 array bottom plates to 0 V, or to the fallback's levels;
+  - the bias, core and code drivers alone with every core array taken out, so the floating
+    bottom plates are not the cause;
+  - a 1 Mohm from the comparator's latch node to ground, which gives its NOR latch (undefined
+    at DC with the strobe low) one state;
+  - reltol 1e-3, abstol 1e-10 with vntol 10 uV, and gminfactor 2 and 1.3 with 500 iterations;
+  - every node set from the tt operating point;
+  - a DC sweep of the supply from 1.8 V to 1.5 V in 10 mV steps, where 27 of the 31 points
+    fell back.
+
+  Temperature plays no part: ss at 27 C also falls back. The supply does: ss converges by
+  true gmin stepping at 1.70 V and 1.8 V, and tt at 1.55 V only by source stepping. The bias
+  alone needs dynamic gmin stepping, and the bias with the two core transconductor groups
+  needs true gmin stepping.
+
+  Newton's reach is wide once most analog nodes start near their levels. From the converged
+  solution it converges at once with every node moved by 50 mV, or at random by up to 20 mV.
+  Eleven nodes at the fallback's exact levels also converge: nodes 1, 2 and 3, the replica gm
+  outputs, the dummy output and the two replica CMFB lines. The same eleven at round design
+  levels, 10 to 20 mV off, do not.
+- Cause: ngspice's gmin and source stepping lose their way on the coupled high-gain loops of
+  the core, the replica and their common-mode loops at 1.62 V and below. Newton converges only
+  from a start near the solution. The true DC holds every off bottom plate at 0 V through its
+  switch. The fallback leaves them wherever its 10 us pseudo-transient ends (+0.12 V on C1 and
+  -0.27 V on C2 in `build/dcop-f13-1`), and the AC figures move with that state although the
+  node voltages agree with the converged ones to about 0.01 mV.
+- Fix: `benches/nodeset.spice` holds a map of 312 analog nodes (filter, replica, bias, ladder)
+  on a 50 mV grid, taken from the converged slow operating point by `benches/nodeset.py`. The
+  logic is left out because every bench sets it to its own state (the first map held the
+  replica's window and reset gates in reset, and the nodecap bench, which reads the replica
+  integrating, still fell back). The bottom plates sit at 0 V at DC, and the core's inner
+  nodes have other names in the extracted netlist, so both are left out too. The harness and
+  the dcop, noise and nodecap benches include the map. The map must be written again after a
+  change to the circuit. A stale map only brings the fallback back, because ngspice releases
+  the nodesets before its last iterations (the first map set the bottom plates to the
+  fallback's levels, and Newton still brought them to 0 V).
+- Outcome: the runs below (`signoff sim --samples 0`, core extracted, 2026-12-24) are compared
+  with a copy of the previous commit run the same way (`build/base-f13`). Every operating
+  point of these runs now converges without the fallback, most at slow by Newton at once.
+
+  | Run | Ops falling back, before | After | Figures after (before) |
+  |---|---|---|---|
+  | dcop, slow (`build/dcop-f13-slow-map`) | 1 | 0 | nodes 1, 2, 3, replica 4.697, 10.514, -20.735, -1.259 mV (4.696, 10.526, -20.730, -1.256) |
+  | dcop, tt (`build/dcop-f13-tt-map`) | 0 | 0 | unchanged |
+  | notch, slow (`build/notch-f13-3`) | 2 | 0 | code 13, 10.025 MHz, 43.155 dB, rej_10m 42.360 dB (42.352 dB) |
+  | notch, slow at 1.55 V | 4 | 0 | code 16, 9.7440 MHz, 42.264 dB (9.7360 MHz, 41.919 dB) |
+  | notch, tt (`build/notch-f13-4`) | 0 | 0 | code 21, 9.9458 MHz, 53.577 dB, unchanged |
+  | notch, tt at 1.55 V | 4 | 0 | code 22, 9.8980 MHz, 50.517 dB (9.8984 MHz, 50.517 dB) |
+  | noise, slow (`build/noise-f13-2`) | 2 | 0 | 434.54 uVrms (434.51) |
+  | nodecap, slow (`build/nodecap-f13-2`) | 5 | 0 | node match 3.73 fF (4.39 fF) |
+  | notch, fast (`build/notch-f13-5`), also at 1.55 V | 0 | 0 | code 35, 10.0184 MHz, 55.573 dB, unchanged; rej_10m at 1.55 V 49.033 dB (49.045 dB) |
+  | startup, tt and slow (`build/startup-f13-3`, `build/startup-f13-4`) | 0 | 0 | unchanged |
+
+  The largest moves are those of the slow 1.55 V point (8 kHz, 0.35 dB of depth) and of the
+  node match at slow (0.66 fF, all three nodes read about 3 to 4 fF more). The filter and
+  replica nodes agree to about 0.01 mV, so these moves come from nodes that no figure reads,
+  such as the bottom plates. The replica trim in
+  `spice/replica.spice` was chosen against the fallback's +4.4 fF at slow. The track, drift
+  and spur benches and hd3 were started at slow only as far as the operating point of their
+  first transient, which converged without the fallback in each (`build/probe-f13-*`), and
+  were stopped there.
+
 ## Drawn core
 
 ### F16. Degeneration resistors drawn in pieces
@@ -306,28 +384,6 @@ unmet carry their attempts here, numbered.
   row and area is only reported, so the larger core is kept.
 
 ## Open
-
-### F13. DC operating point at slow
-- Seen: at slow the operating point of the whole filter converges only through ngspice's
-  transient fallback (notch, noise, nodecap and dcop benches; signoff notes each). The bias
-  cell, one unit, the core alone, one gm5 group and the replica with its ladder each converge
-  at slow; the biquad as a whole does not.
-- Attempt 1 (first cut): on the biquad alone, more iterations, more gmin and source steps, a
-  1 Tohm shunt on every node and a larger gmin. None converged.
-- Attempt 2 (dcop bench deck at slow, run by hand in ngspice, 2026-12-24): the fallback's own
-  solution was written out and given back as `.nodeset`. With every node set, Newton converges
-  at once, and it still does with the 36 array bottom plates left out. So the fallback's
-  solution is a fixed point of Newton and no second state is involved. Leaving out only the
-  core's inner nodes, or only the replica's, brings the fallback back, and so does a nodeset of
-  just the filter and replica nodes from the start-up transient. KLU, 2000 iterations with 200
-  gmin and source steps, and a 1 Gohm shunt on every node each fell back too.
-- Cause: ngspice's gmin and source stepping lose their way on the coupled high-gain loops of
-  the core, the replica and their common-mode loops. Newton converges only from a start near
-  the solution. The bottom plates of the switched-off bits float at DC, and the fallback
-  leaves them at -0.32 V (C1) and +0.15 V (C2), a level that only the pseudo-transient sets.
-  Nothing shows a latched or wrong state (row startup_dc, 0 nodes at slow).
-- Fix: none. It stays on the pending list. The benches read the fallback's solution, which
-  agrees with the converged one to 0.1 mV on nodes 1 and 3.
 
 ### F23. Replica match that moves with the code (found by the model)
 - Seen: the model's calibration over the tuning range (doc/model_runs.md, section 4, tt, no
