@@ -321,6 +321,8 @@ unmet carry their attempts here, numbered.
   -j 8 took 137 s of wall time and -j 4 took 205 s, at 67 to 71 s of CPU a run either way, and a
   pure CPU loop slowed by 1.15 times at eight copies.
 - Fix: sign-off and the crossing runs use one run a core again (`SIGNOFF_JOBS`, `JOBS`).
+- Outcome: whole CI runs on clean clones (`bash .ci/run`, 2026-12-24) took 20 minutes 15 seconds
+  at commit 40ebd79 and 22 minutes 11 seconds at commit 21cdd98, against 30 minutes allowed.
 
 ### F13. DC operating point at slow
 - Seen: at slow the operating point of the whole filter converges only through ngspice's
@@ -399,6 +401,11 @@ unmet carry their attempts here, numbered.
   and spur benches and hd3 were started at slow only as far as the operating point of their
   first transient, which converged without the fallback in each (`build/probe-f13-*`), and
   were stopped there.
+- Whole CI run after the fix (`bash .ci/run` on a clean clone of commit 21cdd98, 2026-12-24):
+  signoff noted the fallback on two benches only, in place of seven. Every corner run without
+  mismatch converged by Newton. The fallback stays in 17 of the 40 mismatch samples of the
+  notch bench (tt, 1.62 V) and in both seeded spur samples at slow, where the mismatch moves the
+  nodes out of the map's reach. It stays on the pending list after three recorded attempts.
 
 ## Drawn core
 
