@@ -244,12 +244,12 @@ The runs that the tables name are listed below. Both are the whole sign-off that
      - Verdict
    * - S1
      - ``signoff run signoff/notch.toml``
-     - 3d59d68
+     - 21cdd98
      - 2026-12-24
-     - SIGNOFF OPEN
+     - SIGNOFF PASS
    * - S2
      - ``signoff run signoff/core.toml``
-     - 3d59d68
+     - 21cdd98
      - 2026-12-24
      - SIGNOFF PASS
 
@@ -286,9 +286,9 @@ The binding rows of the specification are listed in the next table.
      - met
    * - Notch depth below the 1 MHz gain (``depth``)
      - ≥ 30
-     - 43.15 (slow)
-     - 53.59
-     - 55.58 (fast)
+     - 43.21 (slow)
+     - 53.58
+     - 55.57 (fast)
      - dB
      - extracted
      - S1
@@ -296,17 +296,17 @@ The binding rows of the specification are listed in the next table.
    * - Notch depth, mismatch set at 1.62 V (``depth_mm``)
      - ≥ 30
      - 48.63 (tt, 1.62 V, sample 25)
-     - 51.82 (tt mean)
-     - 58.21 (tt, 1.62 V, sample 16)
+     - 51.93 (tt mean)
+     - 58.98 (tt, 1.62 V, sample 16)
      - dB
      - extracted
      - S1
      - met
    * - Calibrated notch frequency (``fnotch``)
      - 9.5 to 10.5
-     - 9.946 (tt)
+     - 9.871 (slow)
      - 9.946
-     - 10.03 (slow)
+     - 10.02 (fast)
      - MHz
      - extracted
      - S1
@@ -314,15 +314,15 @@ The binding rows of the specification are listed in the next table.
    * - Calibrated notch frequency, mismatch set at 1.62 V (``fnotch_mm``)
      - 9.5 to 10.5
      - 9.755 (tt, 1.62 V, sample 15)
-     - 9.904 (tt mean)
-     - 10.07 (tt, 1.62 V, sample 25)
+     - 9.978 (tt mean)
+     - 10.11 (tt, 1.62 V, sample 2)
      - MHz
      - extracted
      - S1
      - met
    * - Passband gain at 1 MHz (``gain_1m``)
      - −1.5 to 1.5
-     - −0.3167 (slow)
+     - −0.3206 (slow)
      - −0.1927
      - −0.1753 (fast)
      - dB
@@ -331,9 +331,9 @@ The binding rows of the specification are listed in the next table.
      - met
    * - Passband gain at 50 MHz (``gain_50m``)
      - −1.5 to 1.5
-     - −0.2702 (slow)
-     - −0.02174
-     - 0.08624 (fast)
+     - −0.2736 (slow)
+     - −0.02181
+     - 0.08618 (fast)
      - dB
      - extracted
      - S1
@@ -349,9 +349,9 @@ The binding rows of the specification are listed in the next table.
      - met
    * - Third harmonic, 150 mVppd at 1 MHz (``hd3``)
      - ≤ −40
-     - −74.07 (slow)
-     - −68.36
-     - −68.36 (tt)
+     - −74.54 (slow)
+     - −68.35
+     - −67.62 (fast)
      - dBc
      - extracted
      - S1
@@ -385,58 +385,58 @@ The binding rows of the specification are listed in the next table.
      - met
    * - Model notch frequency against the transistors, same code (``model_fnotch``)
      - ≤ 2
-     - 
-     - pending
-     - 
+     - 0.01611 (fast)
+     - 0.01876
+     - 0.03424 (slow)
      - %
-     - 
+     - model
      - S1
-     - pending: the real-number model and its command bench are not built yet (stage 3)
+     - met
    * - Controller bench failures around the model (``logic_bench``)
      - ≤ 0
-     - 
-     - pending
-     - 
+     - 0 (Icarus)
+     - 0
+     - 0 (Icarus)
      - failures
-     - 
+     - RTL and model
      - S1
-     - pending: the self-checking bench of the controller around the model is not built yet (stage 3)
+     - met
    * - Controller outputs unknown after reset (``logic_reset``)
      - ≤ 0
-     - 
-     - pending
-     - 
+     - 0 (Icarus)
+     - 0
+     - 0 (Icarus)
      - outputs
-     - 
+     - RTL
      - S1
-     - pending: the Icarus reset test with an unknown-output check is not built yet (stage 3)
+     - met
    * - Routed controller, DRC and antenna violations (``flow_violations``)
      - ≤ 0
-     - 
-     - pending
-     - 
+     - 0 (routed block)
+     - 0
+     - 0 (routed block)
      - violations
-     - 
+     - routed
      - S1
-     - pending: the controller's ORFS flow script is not built yet (stage 3)
+     - met
    * - Routed controller, worst setup slack, slow and fast, 5 % derate (``flow_setup``)
      - ≥ 0
-     - 
-     - pending
-     - 
+     - 33.72 (slow)
+     - 33.72
+     - 33.72 (slow)
      - ns
-     - 
+     - routed
      - S1
-     - pending: the controller's ORFS flow script is not built yet (stage 3)
+     - met
    * - Routed controller, worst hold slack, slow and fast, 5 % derate (``flow_hold``)
      - ≥ 0
-     - 
-     - pending
-     - 
+     - 0.138 (fast)
+     - 0.138
+     - 0.138 (fast)
      - ns
-     - 
+     - routed
      - S1
-     - pending: the controller's ORFS flow script is not built yet (stage 3)
+     - met
 
 5.2 Stretch and information rows
 --------------------------------
@@ -458,9 +458,9 @@ The stretch rows of the specification and the rows given as information gate not
      - Status
    * - Notch depth below the 1 MHz gain, 40 dB aim (``depth40``)
      - ≥ 40
-     - 43.15 (slow)
-     - 53.59
-     - 55.58 (fast)
+     - 43.21 (slow)
+     - 53.58
+     - 55.57 (fast)
      - dB
      - extracted
      - S1
@@ -468,15 +468,15 @@ The stretch rows of the specification and the rows given as information gate not
    * - Calibrated notch frequency at 1.55 V (``fnotch_155``)
      - 9.5 to 10.5
      - 9.744 (slow, 1.55 V)
-     - 9.898
-     - 10.03 (fast, 1.55 V)
+     - 10.04
+     - 10.04 (tt, 1.55 V)
      - MHz
      - extracted
      - S1
      - met (stretch)
    * - Notch frequency at the mid code, before calibration (``f_precal``)
      - none
-     - 7.694 (slow)
+     - 7.696 (slow)
      - 8.773
      - 10.39 (fast)
      - MHz
@@ -540,18 +540,18 @@ The project holds its own rows on tracking, the replica and the controller seque
      - met
    * - Notch frequency after the die cools to −40 °C, tracking on (``drift_cold``)
      - 9.5 to 10.5
-     - 9.941 (tt)
+     - 9.871 (slow)
      - 9.941
-     - 10.02 (slow)
+     - 10.09 (fast)
      - MHz
      - extracted
      - S1
      - met
    * - Notch frequency after the die warms to 85 °C, tracking on (``drift_hot``)
      - 9.5 to 10.5
-     - 9.974 (tt)
+     - 9.941 (slow)
      - 9.974
-     - 10.1 (slow)
+     - 10.02 (fast)
      - MHz
      - extracted
      - S1
@@ -576,16 +576,16 @@ The project holds its own rows on tracking, the replica and the controller seque
      - met
    * - Largest output spur of tracking, no input, against 75 mV peak (``cal_spur``)
      - ≤ −60
-     - −85.92 (tt, sample 1)
-     - −85.33 (tt mean)
-     - −63.23 (fast, sample 1)
+     - −86.86 (tt, sample 1)
+     - −85.77 (tt mean)
+     - −63.38 (fast, sample 1)
      - dBc
      - extracted
      - S1
      - met
    * - Rejection at 10.000 MHz below the 1 MHz gain (``rej_10m``)
      - ≥ 30
-     - 42.35 (slow)
+     - 35.07 (slow)
      - 42.84
      - 50.8 (fast)
      - dB
@@ -603,27 +603,27 @@ The project holds its own rows on tracking, the replica and the controller seque
      - met
    * - Replica node capacitance against the core nodes (``node_match``)
      - ≤ 10
-     - 4.215 (fast)
-     - 4.288
-     - 4.387 (slow)
+     - 3.995 (fast)
+     - 4.248
+     - 4.36 (slow)
      - fF
      - extracted
      - S1
      - met
    * - Replica residue of a 5 mV gm offset, share of Vth (``chop_residue``)
      - ≤ 0.25
-     - 0.001792 (tt)
-     - 0.001792
-     - 0.08992 (fast)
+     - 0.001756 (tt)
+     - 0.001756
+     - 0.0893 (fast)
      - %
      - schematic
      - S1
      - met
    * - Controller sequence errors against a scripted comparator (``cal_sequence``)
      - ≤ 0
-     - 0 (tt)
+     - 0 (Icarus)
      - 0
-     - 0 (tt)
+     - 0 (Icarus)
      - edges
      - RTL
      - S1
@@ -635,6 +635,15 @@ The project holds its own rows on tracking, the replica and the controller seque
      - 0 (every corner)
      - nodes
      - extracted
+     - S1
+     - met
+   * - Notch frequency of the model after calibration (``model_cal_fnotch``)
+     - 9.5 to 10.5
+     - 9.872 (slow)
+     - 10.09
+     - 10.11 (fast)
+     - MHz
+     - model
      - S1
      - met
 
@@ -786,7 +795,10 @@ files that the runs wrote. The run is named in each caption.
 
 .. generated model-ramp begin: made by doc/plots.py (make plots), do not edit
 
-Figure 5, tracking of the model through a die temperature ramp, is pending, because the model's tracking record has not been made.
+.. figure:: tracking_model.png
+   :width: 90%
+
+   Figure 5. Die temperature, core code and notch error of the model through a ramp from −40 to 85 °C and back, parameters from block runs at −40, 27 and 85 °C. Run M1 (section 9), drawn by ``make plots``.
 
 .. generated model-ramp end
 
@@ -799,7 +811,10 @@ Figure 5, tracking of the model through a die temperature ramp, is pending, beca
 
 .. generated routed begin: made by doc/plots.py (make plots), do not edit
 
-Figure 7, the routed controller, is pending, because the controller's flow has not been run.
+.. figure:: notch_cal_routed.png
+   :width: 90%
+
+   Figure 7. Routed notch_cal on sky130_fd_sc_hd, pictured by ``make flow-png`` from the GDS of the flow, not by ``make plots``.
 
 .. generated routed end
 
@@ -871,12 +886,12 @@ The checks of the two sign-off runs ended as the next table shows. Checks that h
      - 0 of 1 locked files are missing or changed; 0 locked limits files of this name are not included
    * - notch
      - spec
-     - open
-     - 24 of 30 items passed, 6 failed on the pending list
+     - pass
+     - 31 of 31 items passed, 0 failed on the pending list
    * - notch
      - faults
      - pass
-     - cmfb1_drains_swapped: caught by spec:startup
+     - sar_last_decision_wrong_bit: caught by spec:logic_bench; replica_arrays_default_fixed: caught by spec:model_cal_fnotch; cmfb1_drains_swapped: caught by spec:startup
    * - core
      - lock
      - pass
@@ -920,26 +935,46 @@ The other runs behind this datasheet are listed in the next table.
    * - X1
      - ``make crossings``
      - The notch, hd3, cmfb and startup benches at six crossing corners, recorded in Crossing
-       runs (every row met, notch at 9.84 to 10.11 MHz)
+       runs (every row met, notch at 9.84 to 10.11 MHz), run at commit 5b616e8, before the
+       replica's array wiring (failure note F23) and the node map (failure note F13)
+   * - M1
+     - ``make model-records``, which runs ``signoff sim signoff/notch.toml model --corner tt
+       --at temp=-40,27,85 --samples 0``
+     - Figure 5 and the model's records over the tuning range and through a temperature ramp,
+       recorded in Real-number model of the notch filter, sections 4 and 5 (2026-12-24)
+   * - L1
+     - ``make flow-png``
+     - Figure 7, from the GDS of the flow that ``make flow`` runs
 
 The following was not run:
 
 * mismatch samples at the slow and fast corners
-* the track, drift, spur, noise and power benches at the crossing corners
+* the crossing corners since commit 5b616e8, and the track, drift, spur, noise and power
+  benches at the crossing corners at all
 * an extracted run of the replica, the comparator, the bias cell or the controller, none of
-  which is drawn (the replica's node wiring is an estimate that stands for a copy of the core's)
+  which is drawn (the replica's node wiring and its arrays' bottom-plate wiring are estimates
+  that stand for a copy of the core's)
+* LVS of the routed controller, because the flow's own LVS step fails as installed
 * a new measurement of the replica's memory of its last codes (failure note F20), so the margin
   of a core code next to the threshold is not known
 * the tracking and drift benches at reltol 1e-4 at slow and fast (they run at 1e-3, compared
   with 1e-4 at tt only)
+* the model bench at the crossing corners or with mismatch, a comparison of the model's depth,
+  gains or distortion with the transistors, and the model's tuning-range record with the slow
+  or fast parameter sets
 * any tolerance of the clock frequency, the reference current, the source or the ADC load
 * a periodic noise analysis, which ngspice lacks (the noise row is an estimate from .noise at
   the nominal code)
 
-The DC operating point of the whole filter converges only through the transient fallback of
-ngspice (failure note F13). The view column of section 5 is read from the netlist that each run
-simulated, because the sign-off table labels the figures of the IP's benches as
-schematic, including those of benches that hold the extracted core.
+The benches start the DC operating point of the whole filter from a map of node levels, because
+ngspice's gmin and source stepping lose it at 1.62 V (failure note F13). In run S1 every corner
+run converged by Newton from the map, while 17 of the 40 mismatch samples of the notch bench
+and both seeded spur samples at slow converged only through the transient fallback of ngspice,
+which is on the pending list. The model's calibration over the tuning range (run M1) finds the
+code within one of the rounding code with no comparator offset, and two below it at 6 of 201
+points with an offset of +2 mV (failure note F23). The view column of section 5 is read from
+the netlist that each run simulated, because the sign-off table labels the figures of the IP's
+benches as schematic, including those of benches that hold the extracted core.
 
 .. generated pending begin: made by doc/plots.py (make plots), do not edit
 
@@ -951,25 +986,7 @@ The pending list (signoff/pending) holds the items below, each still run and pri
 
    * - Item
      - Reason
-   * - ``notch:spec:model_fnotch``
-     - the real-number model and its command bench are not built yet (stage 3)
-   * - ``notch:spec:logic_bench``
-     - the self-checking bench of the controller around the model is not built yet (stage 3)
-   * - ``notch:spec:logic_reset``
-     - the Icarus reset test with an unknown-output check is not built yet (stage 3)
-   * - ``notch:spec:flow_violations``
-     - the controller's ORFS flow script is not built yet (stage 3)
-   * - ``notch:spec:flow_setup``
-     - the controller's ORFS flow script is not built yet (stage 3)
-   * - ``notch:spec:flow_hold``
-     - the controller's ORFS flow script is not built yet (stage 3)
-   * - ``fault_model``
-     - the planted circuit fault that must move a figure of the model comes with the model (stage 3)
-   * - ``fault_logic``
-     - the planted logic fault comes with the logic bench (stage 3)
-   * - ``datasheet``
-     - the datasheet comes in stage 3
-   * - ``dc_convergence_slow``
-     - with the core extracted, signoff notes that the DC operating point of the whole filter converged only through ngspice's transient fallback on the notch, noise, nodecap, dcop, track, drift and spur benches; the cause is not found after two recorded attempts, made at slow on the schematic (failure note F13)
+   * - ``dc_convergence``
+     - with the core extracted, signoff notes that an operating point of the notch and spur benches converged only through ngspice's transient fallback: in 17 of the 40 mismatch samples of the notch bench (tt, 1.62 V) and in both seeded spur samples at slow, whole CI run of commit 21cdd98; every corner run without mismatch converges by Newton from the node map; out of reach after three recorded attempts (failure note F13)
 
 .. generated pending end

@@ -220,6 +220,8 @@ def row_view(row, runs, bench_dir):
     bench, _, figure = row["figure"].partition(".")
     if figure == "area_um2":
         return "layout"
+    if row["figure"] == "logic.reset_unknowns":
+        return "RTL"
     if bench in BENCH_VIEWS:
         return BENCH_VIEWS[bench]
     views = set()
@@ -235,9 +237,28 @@ def row_view(row, runs, bench_dir):
     return ", ".join(sorted(views))
 
 
+def flow_corner(figure, folder):
+    """Corner of the worst slack, from the per-corner lines of the flow's slack report."""
+    kind = {"setup_slack_ns": "setup", "hold_slack_ns": "hold"}.get(figure)
+    log = folder / "command.log" if folder else None
+    if kind is None or log is None or not log.is_file():
+        return "routed block"
+    pattern = re.compile(r"^corner (\w+)\s+setup\s+(\S+) ns\s+hold\s+(\S+) ns")
+    slacks = {}
+    for line in log.read_text().splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            slacks[match.group(1)] = float(match.group(2 if kind == "setup" else 3))
+    return min(slacks, key=slacks.get) if slacks else "not read"
+
+
 def labels_from_logs(row, runs, bench_dir):
     """Names for values that share one place, from the figure_SUFFIX lines of their run."""
     bench, _, figure = row["figure"].partition(".")
+    if bench in ("logic", "cosim"):
+        return ["Icarus"] * len(runs)
+    if bench == "flow":
+        return [flow_corner(figure, run_folder(bench_dir / bench, where)) for where, _, _ in runs]
     places = [where for where, _, _ in runs]
     labels = []
     for where, value, _ in runs:
@@ -619,14 +640,13 @@ def main(argv):
         out / "tracking_model.png",
         "Figure 5. Die temperature, core code and notch error of the model through a "
         "ramp from \u221240 to 85 \u00b0C and back, parameters from block runs at "
-        "\u221240, 27 and 85 \u00b0C. Model record of ``make model-records`` (Model runs), "
-        "drawn by ``make plots``.",
+        "\u221240, 27 and 85 \u00b0C. Run M1 (section 9), drawn by ``make plots``.",
         "Figure 5, tracking of the model through a die temperature ramp, is pending, because "
         "the model's tracking record has not been made."))
     text = replace_block(text, "routed", figure_block(
         out / "notch_cal_routed.png",
-        "Figure 7. Routed notch_cal on sky130_fd_sc_hd, pictured from the GDS of the "
-        "controller's flow.",
+        "Figure 7. Routed notch_cal on sky130_fd_sc_hd, pictured by ``make flow-png`` from "
+        "the GDS of the flow, not by ``make plots``.",
         "Figure 7, the routed controller, is pending, because the controller's flow has not "
         "been run."))
     options.datasheet.write_text(text)

@@ -82,7 +82,7 @@ core code is discarded, so a walk of 8 codes takes 4.8 us.
 ## 3. Results
 
 The figures below come from the whole run of CI on 2026-12-24 (`bash .ci/run` on a clean
-clone, which runs `make test`) unless the run column names another. In every row of the IP
+clone of commit 21cdd98, which runs `make test`) unless the run column names another. In every row of the IP
 the resonator core is simulated from its extracted layout and the other cells from their
 schematics, which the view column calls extracted. Rows of blocks that do not hold the core
 are schematic or RTL. The worst value over the corners (tt 1.8 V 27 C; slow ss 1.62 V -40 C;
@@ -92,25 +92,25 @@ tt and 1.62 V.
 | row | limit | worst figure | where | view | run |
 |-----|-------|--------------|-------|------|-----|
 | function_tt: calibrated notch | 9.5 to 10.5 MHz | 9.946 MHz | tt | extracted | CI |
-| fnotch: calibrated notch | 9.5 to 10.5 MHz | 9.946 to 10.025 MHz | tt, slow | extracted | CI |
-| fnotch_mm | 9.5 to 10.5 MHz | 9.755 to 10.074 MHz | samples 15 and 25 | extracted | CI |
+| fnotch: calibrated notch | 9.5 to 10.5 MHz | 9.871 to 10.018 MHz | slow, fast | extracted | CI |
+| fnotch_mm | 9.5 to 10.5 MHz | 9.755 to 10.110 MHz | samples 15 and 2 | extracted | CI |
 | depth below the 1 MHz gain | at least 30 dB | 43.2 dB | slow | extracted | CI |
 | depth_mm | at least 30 dB | 48.6 dB | sample 25 | extracted | CI |
 | gain_1m | -1.5 to 1.5 dB | -0.32 dB | slow | extracted | CI |
 | gain_50m | -1.5 to 1.5 dB | -0.27 dB | slow | extracted | CI |
 | cal_cycles | at most 100 | 57 cycles | every corner | extracted | CI |
-| hd3, 150 mVppd at 1 MHz | at most -40 dBc | -68.4 dBc | tt | extracted | CI |
+| hd3, 150 mVppd at 1 MHz | at most -40 dBc | -67.6 dBc | fast | extracted | CI |
 | cmfb_pm, every node and the replica | at least 50 deg | 88.0 deg | slow | schematic | CI |
 | startup, at the first fall of rep_rst | 0 checks over | 0 | every corner | extracted | CI |
 | power, clock running | at most 2.5 mW | 1.98 mW | tt | extracted | CI |
 | depth40 (stretch) | at least 40 dB | 43.2 dB | slow | extracted | CI |
-| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 9.736 MHz | slow, 1.55 V | extracted | CI |
+| fnotch_155 (stretch) | 9.5 to 10.5 MHz | 9.744 MHz | slow, 1.55 V | extracted | CI |
 | noise, 1 to 50 MHz, input-referred (estimate) | none | 477 uVrms | fast | extracted | CI |
 | f_precal, mid code (information) | none | 7.70 to 10.39 MHz | slow, fast | extracted | CI |
 | area of the drawn core | none | 101,900 um2 | | layout | CI |
-| rej_10m (stretch, project) | at least 30 dB | 42.4 dB | slow | extracted | CI |
-| drift_cold (project), tracking, -40 C | 9.5 to 10.5 MHz | 9.941 MHz | tt | extracted | CI |
-| drift_hot (project), tracking, 85 C | 9.5 to 10.5 MHz | 10.105 MHz | slow | extracted | CI |
+| rej_10m (stretch, project) | at least 30 dB | 35.1 dB | slow | extracted | CI |
+| drift_cold (project), tracking, -40 C | 9.5 to 10.5 MHz | 9.871 MHz | slow | extracted | CI |
+| drift_hot (project), tracking, 85 C | 9.5 to 10.5 MHz | 9.941 MHz | slow | extracted | CI |
 | track_walk (project) | 0 steps | 0 | every corner | extracted | CI |
 | track_hold (project) | 0 steps | 0 | every corner | extracted | CI |
 | drift_cold_walk, drift_hot_walk (project) | 0 steps | 0 | every corner | extracted | CI |
@@ -118,7 +118,7 @@ tt and 1.62 V.
 | gm_compression (project) | at most 0.2 % | 0.19 % | fast | schematic | CI |
 | node_match (project) | at most 10 fF | 4.4 fF | slow | extracted | CI |
 | chop_residue (project) | at most 0.25 % | 0.09 % | fast | schematic | CI |
-| cal_sequence (project) | 0 edges | 0 | tt (Icarus) | RTL | CI |
+| cal_sequence (project) | 0 edges | 0 | Icarus | RTL | CI |
 | startup_dc (project) | 0 nodes | 0 | every corner | extracted | CI |
 | core f0 at code 24 (core configuration) | 9.5 to 10.5 MHz | 9.984 MHz | tt | extracted | CI |
 | model_fnotch: model against the transistors, same code | at most 2 % | 0.034 % | slow | model, extracted | CI |
@@ -140,16 +140,17 @@ outside CI with `make crossings`. Every row of the notch, hd3, cmfb and startup 
 met at all six, with the notch at 9.84 to 10.11 MHz. Their figures and the margins left are
 in Crossing runs, sections 2 and 3.
 
-The whole CI run took 20 minutes 15 seconds on 8 cores, and one notch run takes about 71 s of
+The whole CI run took 22 minutes 11 seconds on 8 cores, and one notch run takes about 71 s of
 CPU with seven others beside it (user time of ten runs at -j 8). The model rows compare the
 real-number model with the transistor AC of the whole IP at seven codes, and its parameters come
 from block runs at the same corner (Real-number model of the notch filter, sections 1 and 2).
 The controller's rows run in Icarus and in the kit's OpenROAD flow for sky130_fd_sc_hd at its
-slow and fast corners. Two items stay on the pending list. The DC operating point of the whole
-filter converges only through ngspice's transient fallback, and the model's calibration over
-the tuning range lands up to two codes low at the lowest codes, because the schematic replica
-arrays lack the drawn core's bottom-plate wiring. The replica is not drawn, so its node wiring
-is an estimate that stands for a copy of the core's.
+slow and fast corners. One item stays on the pending list after three recorded attempts. The
+benches start the DC operating point from a map of node levels, and every corner run converges
+by Newton, but 17 of the 40 mismatch samples of the notch bench and the two spur samples at
+slow still converge only through ngspice's transient fallback. The replica is not drawn, so the
+wiring of its node and of its arrays' bottom plates is an estimate that stands for a copy of
+the core's.
 
 ## 4. Use
 
