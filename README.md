@@ -140,8 +140,9 @@ outside CI with `make crossings`. Every row of the notch, hd3, cmfb and startup 
 met at all six, with the notch at 9.84 to 10.11 MHz. Their figures and the margins left are
 in Crossing runs, sections 2 and 3.
 
-The whole CI run took 22 minutes 11 seconds on 8 cores, and one notch run takes about 71 s of
-CPU with seven others beside it (user time of ten runs at -j 8). The model rows compare the
+The whole CI run took 22 minutes 11 seconds on 8 cores. One notch run takes about 60 s of CPU
+alone (the tt run and its 1.55 V point took 120 s on one core with `signoff sim --samples 0
+-j 1`), and about 71 s with seven others beside it. The model rows compare the
 real-number model with the transistor AC of the whole IP at seven codes, and its parameters come
 from block runs at the same corner (Real-number model of the notch filter, sections 1 and 2).
 The controller's rows run in Icarus and in the kit's OpenROAD flow for sky130_fd_sc_hd at its
