@@ -50,31 +50,14 @@ xdut vdd 0 inp inn outp outn iref vcm c0 c1 c2 c3 c4 c5 r0 r1 r2 r3 r4 r5
 + rep_rst chop inen strobe cmp notch
 
 *------------------------------------------------------------------------------
-* Probes
+* Replica held
 *------------------------------------------------------------------------------
-* Vin taps shorted and the replica outputs held through 100 kohm at a copy of
-* vcm, as in the nodecap bench
+* The replica integrates with its Vin taps shorted, and its outputs, which have
+* no DC path then, are held through 100 kohm at a copy of vcm.
 rvin xdut.vinp xdut.vinn 1e-3
 ehold hold 0 vcm 0 1
 rrp xdut.repp hold {rhold}
 rrn xdut.repn hold {rhold}
 .param rhold=100k
-.csparam rhold={rhold}
 
-* +1 A into the p side and -1 A into the n side of a node, with the other filter
-* nodes shorted differentially, give that node's own admittance. The current in
-* a short is the output current of the gm that drives that node.
-.param rshort=1e-3
-.csparam rshort={rshort}
-i1p 0 xdut.xfilter.n1p dc 0 ac 0
-i1n 0 xdut.xfilter.n1n dc 0 ac 0
-i2p 0 xdut.xfilter.n2p dc 0 ac 0
-i2n 0 xdut.xfilter.n2n dc 0 ac 0
-i3p 0 outp dc 0 ac 0
-i3n 0 outn dc 0 ac 0
-irp 0 xdut.repp dc 0 ac 0
-irn 0 xdut.repn dc 0 ac 0
-rs1 xdut.xfilter.n1p xdut.xfilter.n1n 1e12
-rs2 xdut.xfilter.n2p xdut.xfilter.n2n 1e12
-rs3 outp outn 1e12
 .csparam supply={vdd}

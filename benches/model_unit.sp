@@ -1,7 +1,9 @@
-model unit bench: one transconductor unit, the ladder and the array unit for the real-number model
+model unit bench: transconductor units, the ladder and the array unit for the real-number model
 *------------------------------------------------------------------------------
 * model_unit.sp  Unit blocks for the real-number model
 *------------------------------------------------------------------------------
+.include spice/gm3.spice
+.include spice/gm5.spice
 
 * supply, bias and ladder
 vdd      vdd     0       {vdd}
@@ -20,6 +22,18 @@ von      outn    cmref   dc 0 ac 0
 xunit    vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpc ota
 xcmfb    vdd 0 outp outn vcm cmc vbn vbnc vbp vbpc cmfb1
 
+* gm3 and gm5 with their outputs held, for the loads they put on nodes 1 and 3
+vi3      in3p    cmref   dc 0 ac 0
+ei3      in3n    cmref   in3p cmref -1
+vo3p     out3p   cmref   dc 0 ac 0
+vo3n     out3n   cmref   dc 0 ac 0
+xgm3     vdd 0 in3p in3n out3p out3n vcm vbn vbnc vbp vbpc gm3
+vi5      in5p    cmref   dc 0 ac 0
+ei5      in5n    cmref   in5p cmref -1
+vo5p     out5p   cmref   dc 0 ac 0
+vo5n     out5n   cmref   dc 0 ac 0
+xgm5     vdd 0 in5p in5n out5p out5n vcm vbn vbnc vbp vbpc gm5
+
 * array whose eight fixed plates are unit plates (nfix = 8), top at vcm
 vtop     top     cmref   dc 0 ac 1
 vbits    bits    0       {vdd}
@@ -36,13 +50,23 @@ let vth = v(vthp) - v(vthn)
 echo "vin_replica = $&vin"
 echo "vth_replica = $&vth"
 
-* Gm at 10 MHz with its phase, outputs held
+* Gm at 10 MHz with its phase, and the input capacitance a side, outputs held
+alter vi3 ac = 0.5
+alter vi5 ac = 0.5
 ac lin 1 10meg 10meg
 let y21 = (i(vop) - i(von))/2
 let gm_unit = mag(y21)
 let tau_unit = -cph(y21)/w
 echo "gm_unit = $&gm_unit"
 echo "tau_unit = $&tau_unit"
+let c = -imag(i(vip))/0.5/w
+echo "cin_gm1 = $&c"
+let c = -imag(i(vi3))/0.5/w
+echo "cin_gm3 = $&c"
+let c = -imag(i(vi5))/0.5/w
+echo "cin_gm5 = $&c"
+alter vi3 ac = 0
+alter vi5 ac = 0
 
 * array unit, every bit on: 71 unit plates
 let c_all = -imag(i(vtop))/w
@@ -56,8 +80,25 @@ alter von ac = -0.5
 ac lin 1 1k 1k
 let go_unit = real(i(von) - i(vop))
 echo "go_unit = $&go_unit"
+
+* output capacitance a side, CMFB sense gates included
+alter vo3p ac = 0.5
+alter vo3n ac = -0.5
+alter vo5p ac = 0.5
+alter vo5n ac = -0.5
+ac lin 1 10meg 10meg
+let c = imag(i(von) - i(vop))/w
+echo "cout_gm1 = $&c"
+let c = imag(i(vo3n) - i(vo3p))/w
+echo "cout_gm3 = $&c"
+let c = imag(i(vo5n) - i(vo5p))/w
+echo "cout_gm5 = $&c"
 alter vop ac = 0
 alter von ac = 0
+alter vo3p ac = 0
+alter vo3n ac = 0
+alter vo5p ac = 0
+alter vo5n ac = 0
 
 * every switch off, schematic, to compare with the fitted core arrays
 alter vbits dc = 0

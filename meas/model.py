@@ -17,9 +17,13 @@ from .wrdata import DataError, read_complex
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_DECK = ROOT / "benches" / "model_unit.sp"
+CORE_DECK = ROOT / "benches" / "model_core.sp"
+REPLICA_NODE_DECK = ROOT / "benches" / "model_replica_node.sp"
 REPLICA_DECK = ROOT / "benches" / "model_replica.sp"
 OP_DECK = ROOT / "benches" / "model_op.sp"
 IP_DECK = ROOT / "benches" / "model_ip.sp"
+CAL_DECK = ROOT / "benches" / "model_cal.sp"
+BIQUAD = ROOT / "spice" / "biquad.spice"
 MODEL_SOURCES = [ROOT / "model" / "notch_model_tb.sv", ROOT / "model" / "notch_model.sv",
                  ROOT / "rtl" / "notch_cal.sv"]
 
@@ -33,21 +37,25 @@ NGSPICE_MINUTES = 10
 #------------------------------------------------------------------------------
 # Model parameters
 #------------------------------------------------------------------------------
+GM_CELLS = ("gm1", "gm3", "gm5")
 UNIT_NAMES = ("vin_replica", "vth_replica", "gm_unit", "tau_unit", "c_unit", "go_unit",
-              "gm_replica", "c_array8_code0")
-IP_NAMES = tuple(f"{name}_code{code}" for code in FIT_CODES
-                 for name in ("c1", "g1", "crep", "gm21", "gm21_phase", "c2", "g2", "gm12", "gm12_phase")) + (
-    "c3_node", "g_replica")
+              "gm_replica", "c_array8_code0", *(f"{side}_{cell}" for side in ("cin", "cout") for cell in GM_CELLS))
+CORE_NAMES = tuple(f"{name}_code{code}" for code in FIT_CODES for name in ("c1", "gm21", "c2", "gm12"))
+REPLICA_NODE_NAMES = tuple(f"crep_code{code}" for code in FIT_CODES) + (
+    "g_replica", "c_window", "c_gm_side", "q_chop", "i_replica")
 REPLICA_NAMES = ("ramp_code24", "start_code24", "vin_window", "vth_window")
+CAL_NAMES = ("cal_cycles", "code_found")
 # Each array map is read from these subcircuits at these nodes. The replica's
 # arrays are schematic, and array_wiring carries the wiring of a drawn one.
 ARRAYS = {"c1": (("core",), ("n1p", "n1n")), "c2": (("core",), ("n2p", "n2n")),
           "crep": (("cap_array", "array_wiring"), ("top",))}
+# Filter nodes as the biquad names them, for the loads its other cells add
+NODES = {"c1": ("n1p", "n1n"), "c2": ("n2p", "n2n"), "c3": ("outp", "outn")}
 PAIRS = [(j, k) for j in range(6) for k in range(j + 1, 6)]
 ARRAY_NAMES = ("fixed", *(f"top{b}" for b in range(6)), *(f"ground{b}" for b in range(6)),
                *(f"couple{j}{k}" for j, k in PAIRS))
 PARAMETER_NAMES = ("gm_unit", "gm12_core", "gm21_core", "go_unit", "tau_unit", "c_unit", "c3_node", "gm_replica", "g_replica",
-                   "vin_replica", "vth_replica", "vos_replica", "cmp_delay_ns",
+                   "vin_replica", "vth_replica", "vos_replica", "cmp_delay_ns", "c_chop", "q_chop",
                    *(f"{array}_{name}" for array in ARRAYS for name in ARRAY_NAMES))
 # The StrongARM's clock reaches its tail 1.9 ns after the strobe edge at tt.
 CMP_DELAY_NS = 2.0
@@ -178,15 +186,28 @@ def junction_per_um(c_unit, fixed_units, widths, units, reading):
     return 0.5 * (low + high)
 
 
-def ramp(gm, vin, g, c, vth, window):
-    """Replica ramp over the window from -vth, with C dv/dt = 2 Gm Vin - g v."""
+def ramp(gm, vin, g, c, vth, window, c_chop=0.0, q_chop=0.0):
+    """Replica ramp over the window from -vth, with C dv/dt = 2 Gm Vin - g v.
+
+    The chop at the middle of the window swaps the gm side of the output
+    switches (c_chop a side) between the nodes, which scales v by
+    1 - 2 c_chop / C, and adds the charge q_chop a side that the swap itself
+    delivers with the outputs held (negative where it costs charge).
+    """
     if c <= 0 or window <= 0:
         raise DataError("ramp needs a positive capacitance and window")
-    if g == 0:
-        return 2 * gm * vin * window / c
-    final = 2 * gm * vin / g
-    end = final + (-vth - final) * math.exp(-g * window / c)
-    return end + vth
+    if not 0 <= c_chop < c / 2:
+        raise DataError("chop capacitance out of range")
+
+    def run(start, span):
+        if g == 0:
+            return start + 2 * gm * vin * span / c
+        final = 2 * gm * vin / g
+        return final + (start - final) * math.exp(-g * span / c)
+
+    middle = run(-vth, window / 2)
+    swapped = middle * (1 - 2 * c_chop / c) + 2 * q_chop / c
+    return run(swapped, window / 2) + vth
 
 
 def error_pct(value, reference):
@@ -203,27 +224,77 @@ def array_parameters(netlist_text, subckts, nodes, c_unit, junction):
     return top, ground, couple
 
 
-def parameters(unit, block, netlist_text):
-    """The model's parameters from the unit and whole-IP readings and the netlist's arrays."""
+def subckt_names(text):
+    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def node_loads(biquad_text, unit):
+    """Capacitance that the biquad's transconductor cells put on each filter node, a side.
+
+    A cell adds its input capacitance to the node on its inputs and its output
+    capacitance to the node on its outputs, as the unit deck reads them. The
+    biquad's own wire capacitors to vss join their node.
+    """
+    loads = {node: [] for node in NODES}
+    wires = {node: [] for node in NODES}
+    for line in subckt_lines(biquad_text, "biquad"):
+        fields = line.split()
+        name = fields[0].lower()
+        if name.startswith("x") and fields[-1].lower() in GM_CELLS:
+            cell = fields[-1].lower()
+            inputs, outputs = set(fields[3:5]), set(fields[5:7])
+            for node, sides in NODES.items():
+                if inputs == set(sides):
+                    loads[node].append(unit[f"cin_{cell}"])
+                if outputs == set(sides):
+                    loads[node].append(unit[f"cout_{cell}"])
+                if len(inputs & set(sides)) == 1 or len(outputs & set(sides)) == 1:
+                    raise DataError(f"biquad: {fields[0]} takes one side of node {node} only")
+        elif name.startswith("c") and len(fields) >= 4:
+            for node, sides in NODES.items():
+                if set(fields[1:3]) in ({sides[0], "vss"}, {sides[1], "vss"}):
+                    wires[node].append(number(fields[3]))
+    if not loads["c3"]:
+        raise DataError("biquad: no transconductor on node 3")
+    return {node: sum(loads[node]) + sum(wires[node]) / 2 for node in NODES}
+
+
+def parameters(unit, core, replica, netlist_text, biquad_text, cadc):
+    """The model's parameters from the unit, core and replica block runs and the netlists' arrays."""
     c_unit = unit["c_unit"]
-    if unit["gm_unit"] <= 0 or unit["go_unit"] <= 0 or unit["gm_replica"] <= 0:
+    if unit["gm_unit"] <= 0 or unit["go_unit"] <= 0:
         raise DataError("unit Gm and output conductance must be positive")
+    if cadc <= 0:
+        raise DataError("ADC load must be positive")
     schematic = array_network(subckt_lines(netlist_text, "cap_array"), "top")
     fixed_plates = sum(1 for line in subckt_lines(netlist_text, "cap_array")
                        if "cap_mim" in line and set(line.split()[1:3]) == {"top", "vss"})
     junction = junction_per_um(c_unit, fixed_plates, schematic["width"], schematic["units"], unit["c_array8_code0"])
+    loads = node_loads(biquad_text, unit)
 
-    found = {name: unit[name] for name in ("gm_unit", "go_unit", "tau_unit", "c_unit", "gm_replica",
-                                           "vin_replica", "vth_replica")}
-    found.update(c3_node=block["c3_node"], g_replica=block["g_replica"], vos_replica=0.0,
-                 cmp_delay_ns=CMP_DELAY_NS)
+    found = {name: unit[name] for name in ("gm_unit", "go_unit", "tau_unit", "c_unit", "vin_replica", "vth_replica")}
+    # The replica's Gm is read in place, through its switches with the outputs
+    # held, where the drop across the output switches loses go Vsw of it.
+    if replica["i_replica"] <= 0:
+        raise DataError("replica current must be positive")
+    found["gm_replica"] = replica["i_replica"] / unit["vin_replica"]
+    # The chop moves the gm side between the nodes, with half the channel of
+    # the switches that it turns off and on.
+    c_chop = 0.5 * (replica["c_gm_side"] + replica["c_window"])
+    if not 0 < c_chop < replica["c_window"] + replica["c_gm_side"]:
+        raise DataError("chop capacitance must be positive")
+    found.update(c3_node=loads["c3"] + cadc, g_replica=replica["g_replica"], vos_replica=0.0,
+                 cmp_delay_ns=CMP_DELAY_NS, c_chop=c_chop, q_chop=replica["q_chop"])
     for name in ("gm12", "gm21"):
-        found[f"{name}_core"] = float(np.mean([block[f"{name}_code{code}"] for code in FIT_CODES]))
+        found[f"{name}_core"] = float(np.mean([core[f"{name}_code{code}"] for code in FIT_CODES]))
+    readings = {"c1": core, "c2": core, "crep": replica}
     fits = {}
     for array, (subckts, nodes) in ARRAYS.items():
         top, ground, couple = array_parameters(netlist_text, subckts, nodes, c_unit, junction)
         # what the array does not hold (fixed plates, transconductors, dummies) is the fixed part
-        rest = [block[f"{array}_code{code}"] - network_cap(code, 0.0, top, ground, couple) for code in FIT_CODES]
+        load = loads.get(array, 0.0)
+        rest = [readings[array][f"{array}_code{code}"] + load - network_cap(code, 0.0, top, ground, couple)
+                for code in FIT_CODES]
         fixed = float(np.mean(rest))
         fits[array] = float(np.max(np.abs(np.array(rest) - fixed)))
         found[f"{array}_fixed"] = fixed
@@ -233,6 +304,7 @@ def parameters(unit, block, netlist_text):
         for j, k in PAIRS:
             found[f"{array}_couple{j}{k}"] = couple[j][k]
     fits["junction_per_um"] = junction
+    fits["node1_load"] = loads["c1"]
     return {name: found[name] for name in PARAMETER_NAMES}, fits
 
 
@@ -287,17 +359,23 @@ def model_notch(points):
 #------------------------------------------------------------------------------
 # Runs
 #------------------------------------------------------------------------------
-def expand(path):
+def expand(path, cells=frozenset()):
     """Lines of a deck, with the project's bench includes written in and its other includes made absolute.
 
-    An include that the project does not hold (nodeset.spice) is left for the run folder.
+    An include that the project does not hold (nodeset.spice) is left for the run
+    folder. An include whose subcircuits are all among `cells` is dropped, since
+    the netlist that the run is given holds them (the core extracted).
     """
     lines = []
     for line in Path(path).read_text().splitlines():
         include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if include and not Path(include[1]).is_absolute() and (ROOT / include[1]).is_file():
             if include[1].startswith("benches/"):
-                lines += expand(ROOT / include[1])
+                lines += expand(ROOT / include[1], cells)
+                continue
+            defined = subckt_names((ROOT / include[1]).read_text())
+            if defined and defined <= cells:
+                lines.append(f"* {include[1]} comes with the netlist")
                 continue
             line = f'.include "{ROOT / include[1]}"'
         lines.append(line)
@@ -305,8 +383,12 @@ def expand(path):
 
 
 def compose(deck, header, netlist):
-    """A deck that can run alone: the kit's models and the cells, then the bench without its title."""
-    lines = expand(deck)
+    """A deck that can run alone: the kit's models and the cells, then the bench without its title.
+
+    $ROOT (the d_cosim library's path) is written out as the project's root.
+    """
+    lines = expand(deck, frozenset(subckt_names(Path(netlist).read_text())))
+    lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
 
 
@@ -402,24 +484,53 @@ def environment_path(name):
     return Path(value)
 
 
+def environment_number(name):
+    value = os.environ.get(name)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise DataError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise DataError(f"{name} must be positive: {value!r}")
+    return number
+
+
+def transistor_notch(path):
+    return minimum(*read_complex(path))[0]
+
+
+def core_gm_errors(values):
+    """In-place Gm of g12 and g21 over the unit's Gm, and the worst of the two in % (absolute)."""
+    ratios = {name: values[f"{name}_core"] / values["gm_unit"] for name in ("gm12", "gm21")}
+    return ratios, 100.0 * max(abs(ratio - 1.0) for ratio in ratios.values())
+
+
 def bench():
     folder = environment_path("SIGNOFF_DIR")
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
-    fclk = float(os.environ.get("SIGNOFF_FCLK", "20e6"))
+    fclk = environment_number("SIGNOFF_FCLK")
+    cadc = environment_number("SIGNOFF_CADC")
 
-    # block runs
+    # block runs: the unit, the core and the replica alone
     start = child_seconds()
     unit = read_values(run_spice(UNIT_DECK, folder, header, netlist), UNIT_NAMES)
-    replica = read_values(run_spice(REPLICA_DECK, folder, header, netlist), REPLICA_NAMES)
-    start = log_time(folder, "unit and replica decks", start)
-    run_spice(OP_DECK, folder, header, netlist)
-    (folder / "nodeset.spice").write_text(nodesets(folder / "model_op.raw"))
-    block = read_values(run_spice(IP_DECK, folder, header, netlist), IP_NAMES)
-    start = log_time(folder, "whole-IP decks", start)
-    values, fits = parameters(unit, block, netlist.read_text())
+    core = read_values(run_spice(CORE_DECK, folder, header, netlist), CORE_NAMES)
+    node = read_values(run_spice(REPLICA_NODE_DECK, folder, header, netlist), REPLICA_NODE_NAMES)
+    start = log_time(folder, "unit, core and replica node decks", start)
+    values, fits = parameters(unit, core, node, netlist.read_text(), BIQUAD.read_text(), cadc)
     parameter_file = folder / "notch_model.params"
     write_parameters(parameter_file, values)
+
+    # transistor references: replica window, whole-IP AC, calibration
+    replica = read_values(run_spice(REPLICA_DECK, folder, header, netlist), REPLICA_NAMES)
+    run_spice(OP_DECK, folder, header, netlist)
+    (folder / "nodeset.spice").write_text(nodesets(folder / "model_op.raw"))
+    run_spice(IP_DECK, folder, header, netlist)
+    start = log_time(folder, "replica and whole-IP decks", start)
+    calibrated = read_values(run_spice(CAL_DECK, folder, header, netlist), CAL_NAMES)
+    transistor_cal = transistor_notch(folder / "ac_cal")
+    start = log_time(folder, "transistor calibration", start)
 
     # model
     figures, zeros, responses = run_model(folder, parameter_file, fclk, COMPARED_CODES)
@@ -432,7 +543,7 @@ def bench():
     per_code = []
     errors = []
     for code in COMPARED_CODES:
-        transistor = minimum(*read_complex(folder / f"ac_code_{code}"))[0]
+        transistor = transistor_notch(folder / f"ac_code_{code}")
         modelled = model_notch(responses.get(("code", code), []))
         error = error_pct(modelled, transistor)
         errors.append(error)
@@ -442,24 +553,33 @@ def bench():
                      (f"zero_err_pct_code{code}", error_pct(zeros[("code", code)], modelled))]
     worst = max(errors, key=abs)
 
-    # calibration of the model by notch_cal
+    # calibration by notch_cal, model against transistors
     cal_code = figures["cal_code"]
     cal_fnotch = model_notch(responses.get(("cal", cal_code), []))
+    cal_error = error_pct(cal_fnotch, transistor_cal)
 
     # replica window, model against transistors
     c_ramp = network_cap(RAMP_CODE, *array_of(values, "crep"))
     model_ramp = ramp(values["gm_replica"], values["vin_replica"], values["g_replica"], c_ramp,
-                      -replica["start_code24"], 2.0 / fclk)
+                      -replica["start_code24"], 2.0 / fclk, values["c_chop"], values["q_chop"])
+    ramp_error = error_pct(model_ramp, replica["ramp_code24"])
+
+    ratios, gm_error = core_gm_errors(values)
 
     return [("fnotch_err_pct", abs(worst)), ("fnotch_err_signed_pct", worst),
             ("cal_fnotch_mhz", cal_fnotch / 1e6), ("cal_code", cal_code),
             ("cal_cycles", figures["cal_cycles"]), ("hold_steps", figures["hold_steps"]),
-            ("ramp_err_pct", error_pct(model_ramp, replica["ramp_code24"])),
+            ("transistor_cal_fnotch_mhz", transistor_cal / 1e6), ("transistor_cal_code", calibrated["code_found"]),
+            ("transistor_cal_cycles", calibrated["cal_cycles"]),
+            ("cal_fnotch_err_pct", abs(cal_error)), ("cal_fnotch_err_signed_pct", cal_error),
+            ("ramp_err_pct", abs(ramp_error)), ("ramp_err_signed_pct", ramp_error),
             ("vin_err_pct", error_pct(unit["vin_replica"], replica["vin_window"])),
-            ("gm12_ratio", values["gm12_core"] / unit["gm_unit"]),
-            ("gm21_ratio", values["gm21_core"] / unit["gm_unit"]),
+            ("replica_gm_err_pct", error_pct(values["gm_replica"], unit["gm_replica"])),
+            ("core_gm_err_pct", gm_error), ("gm12_ratio", ratios["gm12"]), ("gm21_ratio", ratios["gm21"]),
             ("c1_fit_ff", fits["c1"] * 1e15), ("c2_fit_ff", fits["c2"] * 1e15),
-            ("crep_fit_ff", fits["crep"] * 1e15)] + per_code
+            ("crep_fit_ff", fits["crep"] * 1e15), ("node1_load_ff", fits["node1_load"] * 1e15),
+            ("c3_node_ff", values["c3_node"] * 1e15), ("c_chop_ff", values["c_chop"] * 1e15),
+            ("q_chop_fc", values["q_chop"] * 1e15)] + per_code
 
 
 def main(argv):

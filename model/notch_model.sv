@@ -22,7 +22,7 @@ module notch_model (
     localparam real UNITS_31 = 5.0;
     localparam real UNITS_33 = 3.0;
     localparam real UNITS_IN = 3.0;
-    localparam int  SCALARS = 13;
+    localparam int  SCALARS = 15;
     localparam int  ARRAY_VALUES = 28;
     localparam int  PARAMETER_COUNT = SCALARS + 3 * ARRAY_VALUES;
     localparam int  C1 = 0, C2 = 1, CREP = 2;
@@ -47,6 +47,8 @@ module notch_model (
     real vth_replica  = 291.76e-3;
     real vos_replica  = 0.0;
     real cmp_delay_ns = 2.0;
+    real c_chop       = 40e-15;
+    real q_chop       = -3.0e-15;
 
     // Each array (C1, C2, CREP) a side: fixed part, and for each bit the
     // capacitance from the node to its bottom plates (units and wiring), from
@@ -124,6 +126,8 @@ module notch_model (
         else if (name == "cmp_delay_ns") begin cmp_delay_ns = value; given[10] = 1'b1; end
         else if (name == "gm12_core"   ) begin gm12_core    = value; given[11] = 1'b1; end
         else if (name == "gm21_core"   ) begin gm21_core    = value; given[12] = 1'b1; end
+        else if (name == "c_chop"      ) begin c_chop       = value; given[13] = 1'b1; end
+        else if (name == "q_chop"      ) begin q_chop       = value; given[14] = 1'b1; end
         else if (name.len() > 5 && name.substr(0, 4) == "crep_")
             set_array(CREP, SCALARS + 2 * ARRAY_VALUES, name.substr(5, name.len() - 1), value);
         else if (name.len() > 3 && name.substr(0, 2) == "c1_")
@@ -162,7 +166,8 @@ module notch_model (
         if (given != '1)
             $fatal(1, "notch_model: %s gives %0d of the %0d parameters", path, $countones(given), PARAMETER_COUNT);
         if (gm_unit <= 0.0 || gm12_core <= 0.0 || gm21_core <= 0.0 || c_unit <= 0.0 || c3_node <= 0.0 || gm_replica <= 0.0
-                || vin_replica <= 0.0 || vth_replica <= 0.0 || g_replica < 0.0 || go_unit < 0.0)
+                || vin_replica <= 0.0 || vth_replica <= 0.0 || g_replica < 0.0 || go_unit < 0.0
+                || c_chop < 0.0 || 2.0 * c_chop >= array_cap(6'd0, CREP))
             $fatal(1, "notch_model: %s has a parameter out of its range", path);
         reset_filter();
     endtask
@@ -370,6 +375,10 @@ module notch_model (
     // otherwise. Chopping swaps the gm's input and output together, so the
     // signal keeps its sign in both halves and the gm's offset Vos changes
     // sign. Each stretch between control edges is solved in closed form.
+    // A chop edge inside the window also moves the gm side of the output
+    // switches (c_chop a side) to the other node, which scales v by
+    // 1 - 2 c_chop / C, and delivers q_chop a side, the charge that the swap
+    // itself costs with the outputs held.
     real      v_replica = 0.0;
     realtime  replica_time = 0.0;
     logic     reset_held = 1'b1;
@@ -397,8 +406,17 @@ module notch_model (
         end
     endtask
 
+    task automatic replica_chop();
+        real c;
+        c = array_cap(code_held, CREP);
+        v_replica = v_replica * (1.0 - 2.0 * c_chop / c) + 2.0 * q_chop * gm_scale / c;
+    endtask
+
     always @(rep_rst or inen or chop or rep_code) begin
         replica_advance();
+        if (window_held && !reset_held && inen === 1'b1 && rep_rst !== 1'b1
+                && (chop === 1'b1) != chop_held)
+            replica_chop();
         reset_held  = (rep_rst === 1'b1);
         window_held = (inen === 1'b1);
         chop_held   = (chop === 1'b1);
