@@ -239,6 +239,39 @@ unmet carry their attempts here, numbered.
   this bias is not the node match. Its source is not found (F15 lists the replica's other
   terms).
 
+### F34. Model replica ramp off by the chop (row ramp_match)
+- Seen: the model's replica ramp over one window at code 24 differed from the transistor
+  replica (`benches/model_replica.sp`) by -0.81 % at tt, +0.62 % at slow and -0.54 % at fast
+  (Real-number model of the notch filter, section 2, before commit 5142186), and the model
+  calibrated one code away from the transistors at tt and at fast.
+- Cause: the model integrated 2 Gm Vin / C through the whole window, while the chop at its middle
+  swaps the gm side of the output switches between the two array nodes. That side holds the
+  voltage of the node it left, so the swap moves charge toward the other node. In the transistor
+  waveform at tt the differential node voltage jumped by +4 mV at the chop (from -152 mV) and
+  lost about 1 mV to the input swap and the break before make. The AC readings of the replica
+  alone give 34.8 fF on the gm side with the window shut and 46.1 fF added to the node by the
+  open window, so the switches that are on carry 11.3 fF of channel. A zero-input run showed the
+  exchange as 40.5 fF, the gm side with half of that channel.
+- Fix: the model carries c_chop (the mean of the two readings) and q_chop (the charge of one
+  chop edge with the outputs held), both from `benches/model_replica_node.sp`, and the replica's
+  Gm is read in place with its outputs held, where the drop across the output switches (about
+  16 mV a side at tt) costs go Vsw of the current (0.09 % at tt, 0.27 % at slow). The ramp then
+  agrees within +0.14 % at tt, +0.20 % at slow and +0.20 % at fast, and the model finds the
+  transistors' code at every corner (`signoff sim signoff/notch.toml model --corner C --samples
+  0 -j 1`, runs `build/model/C`, commit 5142186).
+
+### F35. Model tests that compared capacitances passed whatever the value
+- Seen: the cell loads of the model were mutated (the input capacitance of each cell read as
+  its output capacitance), and the test of the loads still passed, with 116 fF where 155 fF was
+  expected.
+- Cause: pytest.approx keeps an absolute margin of 1e-12 beside the relative one, even when rel
+  is given, and every capacitance and charge in farads and coulombs lies below it. The array map
+  tests in tests/test_model.py had compared their capacitances the same way.
+- Fix: tests/test_model.py compares through approx() with no absolute margin. The whole file
+  then passed as before, and the same mutation, a chop scale of c_chop in place of 2 c_chop and
+  a chop charge of the wrong sign each fail at least one test. tests/test_meas.py and
+  tests/test_records.py compare no figure below 1e-9 and were left as they are.
+
 ## Power-up harness and benches
 
 ### F7. Reference current source at 0 V supply

@@ -21,65 +21,98 @@ capacitances gives (to the node, to ground, and to the other bits' bottom plates
 
 The replica ramps as C dv/dt = 2 Gm (Vin +- Vos) - g v from its precharge of -Vth while reset
 is low and inen is high, and holds otherwise. The window is the time that notch_cal holds inen
-high, so it is two clock periods. Chopping flips the sign of the gm's offset Vos only. The
-comparator decides cmp_delay_ns after the strobe edge, against cmp_offset, and latches.
+high, so it is two clock periods. Chopping flips the sign of the gm's offset Vos. A chop edge
+inside the window also swaps the gm side of the output switches between the two array nodes.
+That capacitance (c_chop a side) was charged to one node and joins the other, so the chop scales
+the differential voltage by 1 - 2 c_chop / C and then adds 2 q_chop / C, where q_chop is the
+charge a side that the swap itself delivers when the outputs are held (the input swap, the break
+before make, and the gm side's charge at the drop across the output switches). The comparator
+decides cmp_delay_ns after the strobe edge, against cmp_offset, and latches.
 
 The variables vin, vout, gm_scale and cmp_offset can be reached hierarchically, and
-`load(path)` reads a file of `name = value` lines that must give every parameter. The table
-below lists where each parameter comes from. The unit deck, the replica deck and the whole-IP
-decks are run by the `model` command bench at the same corner.
+`load(path)` reads a file of `name = value` lines that must give every parameter. The
+parameters come from block runs of the transconductor cells, the core and the replica, each
+alone, at the corner of the run. No parameter is read from the whole-IP runs that the model is
+compared with (section 2). The table below lists where each parameter comes from.
 
 | Parameter | Meaning | Block run |
 |---|---|---|
 | gm_unit, tau_unit | Gm of one unit at 10 MHz and its excess delay from the phase there | `benches/model_unit.sp`, unit with cmfb1, outputs held at vcm |
 | go_unit | output conductance of one unit, a side | `benches/model_unit.sp`, 1 kHz |
-| gm_replica | Gm of one unit at plus and minus the ladder's Vin | `benches/model_unit.sp` |
 | vin_replica, vth_replica | ladder taps | `benches/model_unit.sp` |
 | c_unit | MIM unit plate | `benches/model_unit.sp`, cap_array with unit-size fixed plates, every bit on, divided by 71 |
-| gm12_core, gm21_core | Gm of g12 and g21 in place on the drawn core | `benches/model_ip.sp`, current in the short of the node each one drives |
-| c1_*, c2_* | array maps of nodes 1 and 2 | bits, units and wire capacitors from the extracted core, switch junction from the unit deck, fixed part from the node readings of `benches/model_ip.sp` at codes 0, 21, 42 and 63 |
-| crep_* | array map of the replica node, integrating | the same from the schematic cap_array with its estimated wiring (`spice/array_wiring.spice`) and the replica node readings |
-| c3_node | node 3 with the ADC load | `benches/model_ip.sp` |
-| g_replica | replica node conductance while integrating | `benches/model_ip.sp`, 1 kHz |
+| gm12_core, gm21_core | Gm of g12 and g21 in place, mean of codes 0, 21, 42 and 63 | `benches/model_core.sp`, the extracted core alone, current in the short of the node that each one drives |
+| c1_*, c2_* | array maps of nodes 1 and 2 | bits, units and wire capacitors from the extracted core, switch junction from the unit deck, fixed part from the node readings of `benches/model_core.sp` at codes 0, 21, 42 and 63, plus the loads of the biquad's other cells |
+| c3_node | node 3 with the ADC load | loads of the biquad's cells and wires on node 3, and cadc |
+| gm_replica | Gm of the replica in place at the ladder's Vin | `benches/model_replica_node.sp`, the replica alone, outputs held at vcm, current over Vin |
+| crep_* | array map of the replica node, integrating | the schematic cap_array with its estimated wiring (`spice/array_wiring.spice`), fixed part from the node readings of `benches/model_replica_node.sp` |
+| g_replica | replica node conductance while integrating | `benches/model_replica_node.sp`, 1 kHz |
+| c_chop | gm side of the output switches, with half the channel of the switches that are on | `benches/model_replica_node.sp`, mean of the gm side read with the window shut and of what the window adds to the node |
+| q_chop | charge a side of one chop edge with the outputs held | `benches/model_replica_node.sp`, transient from the integrating operating point, against the steady current before and after |
 | vos_replica | replica gm offset | 0, since chopping removes it |
 | cmp_delay_ns | comparator decision after the strobe | 2 ns, from the StrongARM's 1.9 ns clock delay at tt |
 
-The node readings follow the nodecap bench: +1 A and -1 A into the two sides of one node, with the
-other filter nodes shorted differentially, and the replica integrating with its outputs held
-through 100 kohm. `benches/model_op.sp` finds the operating point once, and its node voltages are
-given to `benches/model_ip.sp` as nodesets, so each of the 20 operating points there converges at
-once instead of taking 2 s of gmin stepping.
+The loads of the biquad's other cells are read from its netlist (`spice/biquad.spice`). Each
+gm1, gm3 or gm5 instance adds its input capacitance to the node on its inputs and its output
+capacitance to the node on its outputs, as `benches/model_unit.sp` reads them for each cell
+alone with its outputs held. Node 1 takes g13's output and g31's input, node 2 takes nothing
+beyond the core, and node 3 takes the outputs of gin, g33 and g31, the inputs of g33 and g13, and
+the biquad's 20 fF of wire. The node readings follow the nodecap bench: +1 A and -1 A into the two
+sides of one node, with the other node shorted differentially, and the replica integrating with
+its outputs held through 100 kohm.
 
 ## 2. Model against the transistors
 
-The command bench `model` (`python3 -m meas.model`) writes the parameter file, lets notch_cal
-calibrate the model, and sweeps tones through the model around the notch at seven codes. The
-notch of each sweep is compared with the transistor AC of the filter at the same code, run in
-`benches/model_ip.sp` on the whole IP with the core extracted. Codes 0, 21, 42 and 63 also set
-the fixed parts of the maps, and codes 10, 32 and 53 are predicted by the maps alone. The
-figures below come from `signoff sim signoff/notch.toml model --corner C --samples 0`, runs
-`build/model-f23` (tt), `build/model-f23-slow` and `build/model-f23-fast`, on 2026-12-24, with
-the replica as F23 left it. The core is extracted and the other cells are schematic.
+The command bench `model` (`python3 -m meas.model`) runs the block decks of section 1 and writes
+the parameter file. It then runs three transistor references, each in its own deck:
+`benches/model_replica.sp` (one window of the replica at code 24), `benches/model_ip.sp` (the
+filter AC of the whole IP at seven codes, from the operating point that `benches/model_op.sp`
+finds) and `benches/model_cal.sp` (power-up and calibration by notch_cal as in the notch bench,
+then the AC at the code found). notch_cal then calibrates the model, and tones are swept through
+the model around the notch at the seven codes and at the code that it found. The core is
+extracted and the other cells are schematic. The rows are listed in the table below.
 
-| Corner | fnotch_err_pct (worst of 7 codes) | Model code | Transistor code | cal_fnotch_mhz | ramp_err_pct | gm12_core / gm_unit | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 0.019 | 20 | 21 | 10.092 | -0.81 | 1.0004 | 34 s |
-| slow | 0.034 | 14 | 14 | 9.872 | +0.62 | 0.9836 | 35 s |
-| fast | 0.016 | 34 | 35 | 10.115 | -0.54 | 1.0101 | 29 s |
+| Row | Figure | Limit |
+|---|---|---|
+| model_fnotch (locked) | worst notch error of the model against the transistor AC at codes 0, 21, 42, 63, 10, 32 and 53 | at most 2 % |
+| model_cal_fnotch | notch of the model after notch_cal | 9.5 to 10.5 MHz |
+| model_cal_match | notch that notch_cal reaches on the model against the notch that it reaches on the transistors | at most 2 % |
+| core_gm_match | in-place Gm of g12 and g21 on the core alone against the Gm of the unit alone, the worst of the two | at most 0.3 % |
+| ramp_match | replica ramp over one window at code 24, model (`meas.model.ramp`) against the transistor replica | at most 0.5 % |
 
-The transistor code is the one that the notch bench found in runs `build/notch-f23-C`
-(`signoff sim signoff/notch.toml notch --corner C --samples 0`, 2026-12-24). The model's
-tones and the zeros of its node equations agree within 0.022 % at every code and corner. The array maps
-fit the node readings within 0.05 fF at the three corners.
+The calibrated comparison moves in whole codes, so one code apart reads 1.2 to 1.6 % at the
+corners' codes. The figures below come from `signoff sim signoff/notch.toml model --corner C
+--samples 0 -j 1 --out build/model/C` on 2026-12-24 at commit 5142186. Each run takes about
+2 minutes on one core (tt: 2 min 1 s wall, 1 min 58 s of CPU, of which the transistor
+calibration takes 75 s, with one other model run beside it).
 
-Two differences are left. The replica ramp of the model over one window at code 24 differs from
-the transistor replica (`benches/model_replica.sp`) by -0.81 % at tt, +0.62 % at slow and
--0.54 % at fast, so the model calibrates one code away from the transistors at tt and at fast.
-The cause is not found. Gm, Vin, Vth, the leak and the node capacitance each come from their own
-reading, so the difference lies in the window itself (switch timing, charge at the edges) or in
-the large-signal node capacitance over the ramp. Notch depth is not compared, and the excess
-phase is the schematic unit's, which misses the phase lead that the drawn core's tail wiring
-adds (F18).
+| Corner | model_fnotch | Model code | Transistor code | Model notch (MHz) | Transistor notch (MHz) | model_cal_match | core_gm_match (gm12, gm21 over the unit) | ramp_match (signed) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.017 % | 21 | 21 | 9.9460 | 9.9458 | 0.002 % | 0.054 % (1.0004, 1.0005) | +0.138 % |
+| slow | 0.051 % | 14 | 14 | 9.8671 | 9.8709 | 0.039 % | 1.569 % (0.9843, 0.9845), missed | +0.202 % |
+| fast | 0.024 % | 35 | 35 | 10.0198 | 10.0180 | 0.014 % | 1.011 % (1.0100, 1.0101), missed | +0.204 % |
+
+The model and the transistors find the same code at every corner, and the transistor codes are
+those of the notch bench (Results of the README). core_gm_match misses at slow and fast by the
+multi-finger devices of the drawn core (architecture, section 6.1), which the model itself takes
+in through gm12_core and gm21_core, so model_fnotch stays at 0.05 % or less. The model's tones
+and the zeros of its node equations agree within 0.023 % at every code and corner, and the array
+maps fit the node readings within 0.05 fF.
+
+The replica terms read as given in the next table, from the same runs. The chop adds about
++1.4 % to the ramp at tt, which is what the model missed before (F34).
+
+| Corner | c_chop (fF) | q_chop (fC) | Replica Gm in place over the unit's | g_replica (uS) |
+|---|---|---|---|---|
+| tt | 40.5 | -3.03 | -0.09 % | 0.171 |
+| slow | 38.1 | -6.07 | -0.27 % | 0.174 |
+| fast | 40.0 | -2.80 | -0.07 % | 0.184 |
+
+The ramp left over (+0.14 to +0.20 %, the model larger) is not taken apart. The transistor
+replica's node sits near 1.0 V of common mode over the window while the readings hold it at vcm
+(0.9 V at tt), and the window edges are not modelled. Notch depth is not compared, and the
+excess phase is the schematic unit's, which misses the phase lead that the drawn core's tail
+wiring adds (F18).
 
 Two earlier versions of the array map failed. A map linear in the code missed the core readings
 by 25 fF, because the drawn core's off bottom plates couple to those of the bits that are on
@@ -91,10 +124,12 @@ wire capacitors replaced both.
 
 `tests/faults/replica_arrays_default_fixed.patch` drops the nfix override of both replica arrays,
 so they take cap_array's default fixed part of 41.5 units in place of 31.10. The model's block
-runs carry the heavier replica node into the model, which then calibrates the core light. The
-row model_cal_fnotch fails at every corner, as the table below gives (a copy of the project with
-the patch applied in `build/fault-src`, `signoff sim signoff/notch.toml model --corner
-tt,slow,fast --samples 0`, run `build/fault-src/build/model-fault`, 2026-12-24).
+runs carry the heavier replica node into the model, which then calibrates the core light, and
+the row model_cal_fnotch fails. The table below gives the figures of the run before the
+parameters moved to the block runs (a copy of the project with the patch applied in
+`build/fault-src`, `signoff sim signoff/notch.toml model --corner tt,slow,fast --samples 0`, run
+`build/fault-src/build/model-fault`, 2026-12-24). It was not run again with the block runs of
+this section.
 
 | Corner | Model code | cal_fnotch_mhz | model_fnotch |
 |---|---|---|---|
@@ -153,3 +188,5 @@ the model's calibrated notch there is 10.075, 10.092 and 9.975 MHz.
 - A comparison of the model's depth, passband gains or HD3 with the transistors.
 - The tuning sweep with the parameter sets of slow or fast.
 - A drawn replica, so the replica map is the schematic's with its estimated wiring.
+- The planted fault of section 3 and the records of sections 4 and 5 with the parameters of the
+  block runs of section 1, which also carry the chop.
