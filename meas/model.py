@@ -280,9 +280,9 @@ def parameters(unit, core, replica, netlist_text, biquad_text, cadc):
     found["gm_replica"] = replica["i_replica"] / unit["vin_replica"]
     # The chop moves the gm side between the nodes, with half the channel of
     # the switches that it turns off and on.
+    if replica["c_gm_side"] <= 0 or replica["c_window"] <= 0:
+        raise DataError("gm side and window capacitances must be positive")
     c_chop = 0.5 * (replica["c_gm_side"] + replica["c_window"])
-    if not 0 < c_chop < replica["c_window"] + replica["c_gm_side"]:
-        raise DataError("chop capacitance must be positive")
     found.update(c3_node=loads["c3"] + cadc, g_replica=replica["g_replica"], vos_replica=0.0,
                  cmp_delay_ns=CMP_DELAY_NS, c_chop=c_chop, q_chop=replica["q_chop"])
     for name in ("gm12", "gm21"):

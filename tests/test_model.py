@@ -230,7 +230,8 @@ def test_parameters_add_the_cell_loads_to_node_1_only():
     assert values["q_chop"] == approx(-3e-15)
 
 
-@pytest.mark.parametrize("name, value", [("i_replica", 0.0), ("i_replica", -2.9e-6), ("c_gm_side", -50e-15)])
+@pytest.mark.parametrize("name, value", [("i_replica", 0.0), ("i_replica", -2.9e-6), ("c_gm_side", -5e-15),
+                                         ("c_window", -5e-15)])
 def test_parameters_refuse_a_reading_out_of_range(name, value):
     unit, core, replica, netlist = block_readings()
     replica[name] = value
