@@ -123,19 +123,19 @@ wire capacitors replaced both.
 ## 3. Planted fault
 
 `tests/faults/replica_arrays_default_fixed.patch` drops the nfix override of both replica arrays,
-so they take cap_array's default fixed part of 41.5 units in place of 31.10. The model's block
-runs carry the heavier replica node into the model, which then calibrates the core light, and
-the row model_cal_fnotch fails. The table below gives the figures of the run before the
-parameters moved to the block runs (a copy of the project with the patch applied in
-`build/fault-src`, `signoff sim signoff/notch.toml model --corner tt,slow,fast --samples 0`, run
-`build/fault-src/build/model-fault`, 2026-12-24). It was not run again with the block runs of
-this section.
+so they take cap_array's default fixed part of 41.5 units in place of 31.10. The replica block run
+carries the heavier replica node into the model, which then calibrates the core light, and the
+row model_cal_fnotch fails at every corner. The transistors calibrate light by the same code, so
+model_cal_match still holds. The table below gives the figures of a copy of the project at commit
+6cc6b24 with the patch applied (`build/fault-src`, `signoff sim signoff/notch.toml model --corner
+C --samples 0 -j 1`, runs `build/fault-src/build/model-fault`, `model-fault-slow` and
+`model-fault-fast`, 2026-12-24).
 
-| Corner | Model code | cal_fnotch_mhz | model_fnotch |
-|---|---|---|---|
-| tt | 10 | 11.786 | 0.019 % |
-| slow | 5 | 11.661 | 0.034 % |
-| fast | 22 | 11.517 | 0.016 % |
+| Corner | Model code | Transistor code | Model notch (MHz) | Transistor notch (MHz) | model_fnotch |
+|---|---|---|---|---|---|
+| tt | 11 | 11 | 11.626 | 11.626 | 0.017 % |
+| slow | 4 | 4 | 11.908 | 11.913 | 0.051 % |
+| fast | 24 | 24 | 11.322 | 11.320 | 0.024 % |
 
 ## 4. Calibration over the tuning range
 
@@ -188,5 +188,5 @@ the model's calibrated notch there is 10.075, 10.092 and 9.975 MHz.
 - A comparison of the model's depth, passband gains or HD3 with the transistors.
 - The tuning sweep with the parameter sets of slow or fast.
 - A drawn replica, so the replica map is the schematic's with its estimated wiring.
-- The planted fault of section 3 and the records of sections 4 and 5 with the parameters of the
-  block runs of section 1, which also carry the chop.
+- The records of sections 4 and 5 with the parameters of the block runs of section 1, which also
+  carry the chop.
