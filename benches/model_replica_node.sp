@@ -1,6 +1,6 @@
 model replica node bench: the replica alone, node readings and the charge that the chop moves
 *------------------------------------------------------------------------------
-* model_replica_node.sp  Replica node capacitance and leak, block run
+* model_replica_node.sp  Replica alone: node, leak and chop charge
 *------------------------------------------------------------------------------
 .include spice/gm1.spice
 .include spice/replica.spice
@@ -36,8 +36,8 @@ cwrn repn 0 {replica_wire}
 xds  vdd 0 strobe strobe_b dbuf
 xcmp vdd 0 repp repn strobe_b q strongarm
 
-* Vin taps shorted and the outputs held through 100 kohm at a copy of vcm, as
-* in the nodecap bench
+* Vin taps shorted for the readings, and the outputs held through 100 kohm at a
+* copy of vcm, as in the nodecap bench
 rvin vinp vinn 1e-3
 ehold hold 0 vcm 0 1
 rrp repp hold {rhold}
