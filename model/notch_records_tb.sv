@@ -9,7 +9,7 @@ module notch_records_tb;
     localparam real SCALE_LOW     = 0.65;
     localparam real SCALE_HIGH    = 1.5;
     localparam real OFFSET        = 2e-3;
-    localparam int  NAMES         = 97;
+    localparam int  NAMES         = 99;
     localparam real TEMP_COLD     = -40.0;
     localparam real TEMP_TYPICAL  = 27.0;
     localparam real TEMP_HOT      = 85.0;
