@@ -1,8 +1,9 @@
 #------------------------------------------------------------------------------
 # Makefile  Build, main job and tests of the notch filter IP
 #------------------------------------------------------------------------------
-PYTHON     ?= python3
 PYTHON_EXE ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 IVERILOG   ?= iverilog
 MAGIC      ?= magic
 SIGNOFF    ?= signoff
@@ -25,9 +26,19 @@ all: rtl layout
 #------------------------------------------------------------------------------
 # Set-up: the Python packages that the measurement code and its tests import
 #------------------------------------------------------------------------------
-deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+# A virtual environment under build/, because a distribution's own python3
+# refuses installs into the system (PEP 668). The sign-off benches run their
+# measurement code from it by this relative path.
+PACKAGES := numpy scipy pytest matplotlib
+
+deps: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -c "import numpy, scipy, pytest, matplotlib"
+	touch $@
 
 #------------------------------------------------------------------------------
 # Build
@@ -88,7 +99,7 @@ pytest: deps
 # 205 s at -j 4 (2026-12-24), at 67 to 71 s of CPU a run either way.
 SIGNOFF_JOBS ?= $(shell nproc)
 
-signoff: rtl layout
+signoff: deps rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
@@ -109,8 +120,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# the virtual environment stays, so that a clean build needs no registry
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +
 
 #------------------------------------------------------------------------------
 # Datasheet plots and tables, from the last whole sign-off run
@@ -124,8 +136,6 @@ MODEL_RAMP    ?= build/model-records/records.txt
 .PHONY: plots
 
 plots: deps rtl layout
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	rm -rf $(PLOTS_RUN)
 	$(SIGNOFF) sim plots/notch.toml calwave --corner tt --samples 0 --out $(PLOTS_RUN)
 	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_BUILD) --calwave $(PLOTS_RUN) \

@@ -19,7 +19,8 @@ vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
 
 .control
-save rst_n done core5 core4 core3 core2 core1 core0 outp outn inp inn
+save rst_n done core5 core4 core3 core2 core1 core0 outp outn inp inn vcm vdd
++ xdut.xfilter.n1p xdut.xfilter.n1n xdut.xfilter.n2p xdut.xfilter.n2n xdut.repp xdut.repn
 tran 0.5n $&t_stop 0 2n
 
 *------------------------------------------------------------------------------
@@ -40,6 +41,18 @@ let b1 = core1[last] gt half
 let b0 = core0[last] gt half
 let code_found = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
 echo "code_found = $&code_found"
+
+*------------------------------------------------------------------------------
+* Node common modes at the end of calibration
+*------------------------------------------------------------------------------
+let reference = v(vcm)[last]
+let cm1 = (v(xdut.xfilter.n1p)[last] + v(xdut.xfilter.n1n)[last]) / 2 - reference
+let cm2 = (v(xdut.xfilter.n2p)[last] + v(xdut.xfilter.n2n)[last]) / 2 - reference
+let cm3 = (v(outp)[last] + v(outn)[last]) / 2 - reference
+let cmr = (v(xdut.repp)[last] + v(xdut.repn)[last]) / 2 - reference
+let cm_cal_mv = 1000 * max(max(abs(cm1), abs(cm2)), max(abs(cm3), abs(cmr)))
+echo "cm_cal_mv = $&cm_cal_mv"
+set cm_cal = $&cm_cal_mv
 
 *------------------------------------------------------------------------------
 * AC at the code found, then at the mid code
@@ -70,6 +83,24 @@ alter vhrst dc = $supply_v
 * source's waveform, so the supply ramp is replaced by a steady level.
 alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
 option reltol=1e-4
+
+*------------------------------------------------------------------------------
+* Node common modes at the operating point of the AC analysis
+*------------------------------------------------------------------------------
+op
+let reference = v(vcm)
+let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n)) / 2 - reference
+let cm2 = (v(xdut.xfilter.n2p) + v(xdut.xfilter.n2n)) / 2 - reference
+let cm3 = (v(outp) + v(outn)) / 2 - reference
+let cmr = (v(xdut.repp) + v(xdut.repn)) / 2 - reference
+let cm_ac_mv = 1000 * max(max(abs(cm1), abs(cm2)), max(abs(cm3), abs(cmr)))
+* A solver that lost the supply would read every node at vcm = 0 as settled.
+if abs(v(vdd) - supply) gt 0.001
+  let cm_ac_mv = 9999
+end
+echo "cm_ac_mv = $&cm_ac_mv"
+let node_cm_mv = max($cm_cal, cm_ac_mv)
+echo "node_cm_mv = $&node_cm_mv"
 
 * 200 points a decade: read again at every second point of the 46 sweeps of a
 * whole sign-off at 400, the notch moved by 42 Hz and the depth by 0.02 dB.
