@@ -113,8 +113,22 @@ JOBS      ?= $(shell nproc)
 
 crossings: deps rtl layout
 	mkdir -p build
-	$(SIGNOFF) sim crossings/notch.toml notch hd3 cmfb startup --corner $(CROSSINGS) \
-	  --samples 0 -j $(JOBS) --out build/crossings
+	$(SIGNOFF) sim crossings/notch.toml notch hd3 cmfb startup track drift_cold drift_hot \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+#------------------------------------------------------------------------------
+# Forty seeded mismatch runs at each corner, outside CI (doc/mismatch.md)
+#------------------------------------------------------------------------------
+# CI runs twenty at slow and fast. The summary gives each corner's spread and
+# its worst sample.
+.PHONY: mismatch
+MISMATCH_SAMPLES ?= 40
+
+mismatch: deps rtl layout
+	rm -rf build/mismatch
+	$(SIGNOFF) sim signoff/notch.toml notch --corner tt,slow,fast --at vdd=1.62 \
+	  --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch
+	$(PYTHON) -m meas.mismatch build/mismatch
 
 pending:
 	@echo "== signoff/pending"
