@@ -2,14 +2,14 @@
 * nodeset.spice  Starting levels for the DC operating point
 *------------------------------------------------------------------------------
 * Written by benches/nodeset.py from the dcop bench at slow, on a 50 mV grid.
-.nodeset v(iref)                               =  0.70
+.nodeset v(iref)                               =  0.75
 .nodeset v(outn)                               =  0.80
 .nodeset v(outp)                               =  0.80
 .nodeset v(vcm)                                =  0.80
 .nodeset v(xdut.repn)                          =  0.95
 .nodeset v(xdut.repp)                          =  0.70
 .nodeset v(xdut.strobe_b)                      =  0.00
-.nodeset v(xdut.vbn)                           =  0.70
+.nodeset v(xdut.vbn)                           =  0.75
 .nodeset v(xdut.vbnc)                          =  1.20
 .nodeset v(xdut.vbp)                           =  0.45
 .nodeset v(xdut.vbpc)                          =  0.50
@@ -36,7 +36,7 @@
 .nodeset v(xdut.xbias.xdivt2.rb)               =  1.40
 .nodeset v(xdut.xbias.xdivt3.rb)               =  1.20
 .nodeset v(xdut.xbias.xdivt4.rb)               =  1.00
-.nodeset v(xdut.xbias.xlink.rb)                =  0.70
+.nodeset v(xdut.xbias.xlink.rb)                =  0.75
 .nodeset v(xdut.xfilter.n1n)                   =  0.80
 .nodeset v(xdut.xfilter.n1p)                   =  0.80
 .nodeset v(xdut.xfilter.n2n)                   =  0.80
@@ -189,7 +189,7 @@
 .nodeset v(xdut.xref.l7)                       =  0.75
 .nodeset v(xdut.xref.l8)                       =  0.75
 .nodeset v(xdut.xref.l9)                       =  0.75
-.nodeset v(xdut.xref.l10)                      =  0.70
+.nodeset v(xdut.xref.l10)                      =  0.75
 .nodeset v(xdut.xref.l11)                      =  0.70
 .nodeset v(xdut.xref.l12)                      =  0.70
 .nodeset v(xdut.xref.l13)                      =  0.70
@@ -209,7 +209,7 @@
 .nodeset v(xdut.xref.u8)                       =  0.90
 .nodeset v(xdut.xref.u9)                       =  0.90
 .nodeset v(xdut.xref.u10)                      =  0.90
-.nodeset v(xdut.xref.u11)                      =  0.85
+.nodeset v(xdut.xref.u11)                      =  0.90
 .nodeset v(xdut.xref.u12)                      =  0.85
 .nodeset v(xdut.xref.u13)                      =  0.85
 .nodeset v(xdut.xref.u14)                      =  0.85
@@ -291,7 +291,7 @@
 .nodeset v(xdut.xref.xut9.rb)                  =  0.85
 .nodeset v(xdut.xref.xut10.rb)                 =  0.85
 .nodeset v(xdut.xref.xut11.rb)                 =  0.85
-.nodeset v(xdut.xrep.dummy_out)                =  0.80
+.nodeset v(xdut.xrep.dummy_out)                =  0.85
 .nodeset v(xdut.xrep.gin_n)                    =  0.80
 .nodeset v(xdut.xrep.gin_p)                    =  0.80
 .nodeset v(xdut.xrep.gout_n)                   =  0.95

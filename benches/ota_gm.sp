@@ -99,20 +99,21 @@ let compression_pct = 100*(1 - gm_vin_us/ac1.gm_us)
 print gm_vin_us compression_pct
 
 * saturation margin with the outputs 250 mV and the inputs 40 mV off vcm
+* finger 0 of each device, whose fingers share their terminals
 alter vop dc = 0.25
 alter von dc = -0.25
 alter vip dc = 40m
 op
-let m_tailp = abs(@m.xunit.xtailp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xtailp.msky130_fd_pr__nfet_01v8[vdsat])
-let m_tailn = abs(@m.xunit.xtailn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xtailn.msky130_fd_pr__nfet_01v8[vdsat])
-let m_inp = abs(@m.xunit.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xunit.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_inn = abs(@m.xunit.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xunit.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_casn = abs(@m.xunit.xcasn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xcasn.msky130_fd_pr__nfet_01v8[vdsat])
-let m_casp = abs(@m.xunit.xcasp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xcasp.msky130_fd_pr__nfet_01v8[vdsat])
-let m_topn = abs(@m.xunit.xtopn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xunit.xtopn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_topp = abs(@m.xunit.xtopp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xunit.xtopp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_loadn = abs(@m.xunit.xloadn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunit.xloadn.msky130_fd_pr__pfet_01v8[vdsat])
-let m_loadp = abs(@m.xunit.xloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunit.xloadp.msky130_fd_pr__pfet_01v8[vdsat])
+let m_tailp = abs(@m.xunit.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
+let m_tailn = abs(@m.xunit.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
+let m_inp = abs(@m.xunit.xinp0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xunit.xinp0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_inn = abs(@m.xunit.xinn0.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xunit.xinn0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_casn = abs(@m.xunit.xcasn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xcasn0.msky130_fd_pr__nfet_01v8[vdsat])
+let m_casp = abs(@m.xunit.xcasp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xunit.xcasp0.msky130_fd_pr__nfet_01v8[vdsat])
+let m_topn = abs(@m.xunit.xtopn0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xunit.xtopn0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_topp = abs(@m.xunit.xtopp0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xunit.xtopp0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_loadn = abs(@m.xunit.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunit.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
+let m_loadp = abs(@m.xunit.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunit.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
 let m_trimn = abs(@m.xunit.xtrimn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunit.xtrimn.msky130_fd_pr__pfet_01v8[vdsat])
 let m_trimp = abs(@m.xunit.xtrimp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xunit.xtrimp.msky130_fd_pr__pfet_01v8[vdsat])
 let margins = vector(12)

@@ -6,7 +6,10 @@
 * reference diode
 * 10 uA at the density of the transconductor tail and input pair; the input
 * replica holds the tail drain where the transconductor tails sit
-xreftail  refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
+xreftail0 refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreftail1 refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreftail2 refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreftail3 refsrc  iref   vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
 xrefin    iref    vcm    refsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
 * While vcm is still low the replica cannot pass the reference current, and the
 * pin would charge far above the supply. This long diode takes the current
@@ -19,23 +22,37 @@ xlink     iref    vbn    vss  sky130_fd_pr__res_high_po w=1.41 l=1
 * load gate
 * One transconductor half at 10 uA with its load diode-connected through the
 * cascode, so the fixed loads carry 80 % of the tail current at every corner.
-xreptail  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
+xreptail0 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail1 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail2 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail3 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
 xrepin    repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
 xrepcas   vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xreptop   vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
 * half the width of a 20 uA load for the whole 10 uA
-xrepload  repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.5   nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xrepload0 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload1 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * p cascode gate
 * 10 uA, 12 times the cascode density, leaves about 0.3 V across the loads
-xpcsink   vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.75  nf=4  ad=1.276  as=1.914  pd=9.96   ps=14.94
+xpcsink0  vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xpcsink1  vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xpcsink2  vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xpcsink3  vbpc    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
 xpcdiode  vbpc    vbpc   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.75  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * n cascode gate
 * The narrow diode sits on an input replica whose gate is at vcm, so the
 * input pair keeps about 0.2 V of drain-source voltage as vcm and Vt move.
 * 20 uA shared by the replica and the diode
-xncsink   ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=8  ad=2.552  as=3.19   pd=19.92  ps=24.9
+xncsink0  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink1  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink2  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink3  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink4  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink5  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink6  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xncsink7  ncsrc   vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
 xncin     vdd     vcm    ncsrc   vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
 * 10 uA at about 25 times the cascode density
 xncdiode  vbnc    vbnc   ncsrc   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.65  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42

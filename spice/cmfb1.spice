@@ -6,10 +6,14 @@
 
 * tails
 * 5 uA each, two fingers of the transconductor tail so the ratio holds at every corner
-xtailsp  sensep  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=4.4  l=0.75  nf=2  ad=0.638  as=1.276  pd=4.98   ps=9.96
-xtailrp  refp    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=4.4  l=0.75  nf=2  ad=0.638  as=1.276  pd=4.98   ps=9.96
-xtailsn  sensen  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=4.4  l=0.75  nf=2  ad=0.638  as=1.276  pd=4.98   ps=9.96
-xtailrn  refn    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=4.4  l=0.75  nf=2  ad=0.638  as=1.276  pd=4.98   ps=9.96
+xtailsp0 sensep  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailsp1 sensep  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailrp0 refp    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailrp1 refp    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailsn0 sensen  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailsn1 sensen  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailrn0 refn    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xtailrn1 refn    vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
 
 * sense pairs
 * weak inversion for headroom at slow, L for a low drain-voltage offset
@@ -36,6 +40,7 @@ xdiodec  cmc     vbpc   diode   vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.75  
 * A low-Vt diode holds the sense drains a few hundred mV above cmc instead of at
 * vdd, so drain-induced barrier lowering in the pairs leaves only a few mV of
 * common-mode offset, and the sense devices stay saturated at 250 mV of swing.
-xsload   sense   sense  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5   nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xsload0  sense   sense  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xsload1  sense   sense  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 .ends cmfb1

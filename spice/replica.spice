@@ -8,15 +8,15 @@
 * sqrt(C1 C2)), less the half unit that the core carries. The core is simulated
 * extracted and carries about 320 fF of wiring a node, which does not follow the
 * cap corner while MIM does, so one MIM trim can't match both slow and fast, and
-* the pair with the least worst case over tt, slow and fast is taken (-4.2, +4.3
-* and +4.0 fF at code 24). The replica is not drawn yet. Each of its arrays
+* the pair with the least worst case over tt, slow and fast is taken (-3.4, +3.3
+* and +3.4 fF at code 24). The replica is not drawn yet. Each of its arrays
 * carries array_wiring, an estimate of the bottom-plate wiring that moves a drawn
-* core node with the code, so the match holds over the codes (-4.5 to -3.4 fF
+* core node with the code, so the match holds over the codes (-3.7 to -2.5 fF
 * from code 0 to 63 at tt), and wire stands for the node wiring that does not
 * touch the bottom plates.
 * Both are global parameters, so bench copies of this level take the same trim.
-.param replica_nfix = 31.10
-.param replica_wire = 172.2f
+.param replica_nfix = 30.57
+.param replica_wire = 182.6f
 .subckt replica vdd vss b0 b1 b2 b3 b4 b5 rep_rst chop inen vthp vinp vinn vthn
 + outp outn vcm vbn vbnc vbp vbpc nfix={replica_nfix}
 
