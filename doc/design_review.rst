@@ -178,3 +178,118 @@ each is fixed in the second stage.
      - Rows track_walk and track_hold (track bench), drift_cold, drift_hot and their walk rows
        (drift benches) and cal_spur (spur bench) at every corner; tracking and override edge by
        edge in Icarus (row cal_sequence); a temperature ramp through the model in stage 3
+
+4. Review of stages 2 and 3
+===========================
+
+The signed-off IP was reviewed by reading its cells, benches, controller, model and
+measurement code, by a whole CI run on a clean clone, by two short block runs and a step bench,
+and by notch runs with 20 seeded mismatch samples at slow and at fast. The node levels of the
+worst slow sample were read from its power-up transient and its operating point. Four cases
+came out of it. R4-1, R4-2 and R4-4 are fixed in stage 4, and R4-3 in stage 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - Schematic cells wrote multi-finger devices with nf > 1, while Magic extracts one device
+       a finger and the kit's corner shift and bin follow the w and nf of each line. A w=4.4
+       l=0.75 nf=2 nfet carries 11.4 times the current of its two fingers at ss and -40 C. The
+       g13 CMFB tails of slow sample 14 carried 72 and 15 uA instead of 5 uA and held node 1 at
+       a common mode of 1.36 V against vcm at 0.81 V, and the in-place core Gm differed from
+       the schematic unit's by -1.6 % at slow and +1.0 % at fast.
+     - High
+     - Every multi-finger transistor is written as nf=1 instances, one a finger, each with its
+       own junction areas. The replica was trimmed again.
+     - LVS of the drawn core (core configuration); rows node_match and node_cm at every
+       corner, node_cm_mm in every sample; row core_gm_match of the model bench at every corner
+   * - R4-2
+     - Mismatch ran at tt only. With 20 seeded samples at slow the calibrated notch spread
+       with a sigma of 1.25 % (0.68 % at fast), sample 15 landed at 9.615 MHz and kept 26.1 dB
+       at 10.000 MHz, and samples 14 and 17 lost up to 2.6 dB of passband gain through R4-1. No
+       binding row failed, since depth is read at the minimum and the mismatch rows sit at tt.
+     - High
+     - Twenty seeded samples at slow and fast join those at tt. The random error is taken
+       apart term by term inside each sample's own run, and its largest terms are sized for
+       matching.
+     - Rows rej_10m_mm, gain_1m_mm, gain_50m_mm and node_cm_mm (20 samples at every corner,
+       1.62 V), fnotch_sigma and rej_10m_33 for the accuracy budget; `make mismatch` with 40
+       samples at every corner (Mismatch runs); `make accuracy` for the term table (Calibration
+       accuracy)
+   * - R4-3
+     - A tracking step that switches many units on dumps the charge of their floating bottom
+       plates into nodes 1 and 2. At fast, with a 75 mV peak tone at 10.39 MHz, code 32 to 31
+       gave a 14.9 mV peak at the output (-14 dBc) against 0.2 to 0.75 mV steady.
+     - Medium
+     - The array stays binary, as the specification sets it, and notch_cal applies core steps
+       only where the integrator's step_en allows. This is stage 5 work.
+     - Not covered yet. The step bench and the controller bench cases for step_en come with
+       stage 5.
+   * - R4-4
+     - The model's g12, g21 and node capacitances were read from the whole-IP AC run that its
+       notch was then compared with, so an error of the unit moved both together. The
+       independent parts disagreed: the replica ramp by -0.81, +0.62 and -0.54 % at tt, slow
+       and fast, and the model calibrated one code away from the transistors at tt and fast.
+     - Medium
+     - The model takes g12, g21 and the node capacitances from runs of the unit, the core and
+       the replica alone at the same corner, and its calibrated notch is compared with the
+       transistors' calibrated notch.
+     - Row model_fnotch (same codes) with those parameters; rows model_cal_match,
+       core_gm_match and ramp_match of the model bench at every corner
+
+5. Review of the plan for the next stages
+=========================================
+
+The plan for the stages after the specification was reviewed by reading it against the built
+design and its figures. The table gives each case with the change made to the plan. Cases whose
+cover belongs to a later stage are marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6-1
+     - A power-down that resumes tracking from the held code leaves the core at code 32 when
+       pd is high at the release of rst_n, and a part woken 125 C colder walks 11 codes in 164
+       cycles against 57 for a SAR.
+     - High
+     - On the fall of pd, and when pd was high at the release of rst_n, notch_cal runs the
+       start-up sequence again.
+     - Stage 6, not built yet
+   * - P6-2
+     - A power-down that only turns the bias off leaves the reference ladder and the vcm
+       divider across the supply, about a tenth of the active power.
+     - High
+     - pd opens both ends of the ladder and of the vcm divider.
+     - Stage 6, not built yet
+   * - P6-3
+     - The random budget of 0.33 % a sigma does not close at 1.62 V with the unit Gm as the
+       only lever, since the comparator alone costs 0.26 %. A block deck on a sample's seed
+       draws other values than that sample's run.
+     - High
+     - The comparator pair joins the levers, and each term is read inside the sample's own
+       run.
+     - `make accuracy` (Calibration accuracy); rows fnotch_sigma and rej_10m_33
+   * - P6-4
+     - Forty more samples at slow and at fast add 80 notch runs, about 12 minutes of CI.
+     - Medium
+     - Twenty samples at slow and at fast in CI, which hold the failing samples 14, 15 and
+       17, and forty at every corner as a make target.
+     - Mismatch rows of R4-2; `make mismatch`; the CI time in the README
+   * - P6-5
+     - The high-pass unit counts first planned put twice the input on node 2 across the
+       stopband.
+     - Medium
+     - Units of 1, 1, 4, 4 and 6 for g21, g13, g32, g33 and g31 with gin of 4.
+     - Stage 7, not built yet
