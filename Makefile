@@ -18,7 +18,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS      := build/layout/core.gds
 
 .PHONY: all deps rtl layout layout-png sim test pytest signoff pending crossings clean \
-        logic flow flow-png
+        logic flow flow-png accuracy
 
 all: rtl layout
 
@@ -104,6 +104,23 @@ crossings: deps rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim crossings/notch.toml notch hd3 cmfb startup --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings
+
+#------------------------------------------------------------------------------
+# Error terms of the calibrated notch over mismatch, outside CI (doc/accuracy.md)
+#------------------------------------------------------------------------------
+# The notch bench runs beside the accuracy bench on the same samples, so that
+# the table can show that both found the same code and notch. A row that fails
+# in these runs still leaves its samples in the table.
+CORNERS      ?= tt,slow
+SAMPLES      ?= 20
+ACCURACY_RUN ?= build/accuracy/run
+
+accuracy: deps rtl layout
+	-$(SIGNOFF) sim mismatch/notch.toml notch accuracy --corner $(CORNERS) --samples $(SAMPLES) \
+	  --at vdd=1.62 -j $(JOBS) --out $(ACCURACY_RUN)
+	$(PYTHON) -m meas.accuracy table $(ACCURACY_RUN) \
+	  "make accuracy CORNERS=$(CORNERS) SAMPLES=$(SAMPLES)" > $(ACCURACY_RUN)/accuracy.md
+	cp $(ACCURACY_RUN)/accuracy.md doc/accuracy.md
 
 pending:
 	@echo "== signoff/pending"

@@ -66,8 +66,11 @@ acal [d_clk d_rst_n d_cmp d_track_en d_ovr_en d_ovr5 d_ovr4 d_ovr3 d_ovr2 d_ovr1
 
 * Hold levels for an AC analysis after the transient
 * d_cosim drives every output low at an operating point, so the core code and
-* rep_rst are set here with alter once the transient is over. Each output passes
-* one OR gate, so every window edge and code bit keeps the same delay.
+* the replica's code and controls are set here with alter once the transient is
+* over. Each output passes one gate, so every window edge and code bit keeps the
+* same delay. The gate of rep_rst is an XOR, which acts as an OR while the
+* controller is idle at an operating point, and which takes the replica out of
+* the controller's reset in a transient that holds rst_n low.
 vh5 h5 0 0
 vh4 h4 0 0
 vh3 h3 0 0
@@ -75,24 +78,35 @@ vh2 h2 0 0
 vh1 h1 0 0
 vh0 h0 0 0
 vhrst hrst 0 0
+vhr5 hr5 0 0
+vhr4 hr4 0 0
+vhr3 hr3 0 0
+vhr2 hr2 0 0
+vhr1 hr1 0 0
+vhr0 hr0 0 0
+vhchop hchop 0 0
+vhinen hinen 0 0
+vhstrobe hstrobe 0 0
 vlow low 0 0
-ahold [h5 h4 h3 h2 h1 h0 hrst low] [d_h5 d_h4 d_h3 d_h2 d_h1 d_h0 d_hrst d_low] to_logic
+ahold [h5 h4 h3 h2 h1 h0 hrst hr5 hr4 hr3 hr2 hr1 hr0 hchop hinen hstrobe low]
++ [d_h5 d_h4 d_h3 d_h2 d_h1 d_h0 d_hrst d_hr5 d_hr4 d_hr3 d_hr2 d_hr1 d_hr0 d_hchop d_hinen
++ d_hstrobe d_low] to_logic
 aorc5 [k_core5 d_h5] d_core5 merge
 aorc4 [k_core4 d_h4] d_core4 merge
 aorc3 [k_core3 d_h3] d_core3 merge
 aorc2 [k_core2 d_h2] d_core2 merge
 aorc1 [k_core1 d_h1] d_core1 merge
 aorc0 [k_core0 d_h0] d_core0 merge
-aorr5 [k_rep5 d_low] d_rep5 merge
-aorr4 [k_rep4 d_low] d_rep4 merge
-aorr3 [k_rep3 d_low] d_rep3 merge
-aorr2 [k_rep2 d_low] d_rep2 merge
-aorr1 [k_rep1 d_low] d_rep1 merge
-aorr0 [k_rep0 d_low] d_rep0 merge
-aorrst [k_rep_rst d_hrst] d_rep_rst merge
-aorchop [k_chop d_low] d_chop merge
-aorinen [k_inen d_low] d_inen merge
-aorstrobe [k_strobe d_low] d_strobe merge
+aorr5 [k_rep5 d_hr5] d_rep5 merge
+aorr4 [k_rep4 d_hr4] d_rep4 merge
+aorr3 [k_rep3 d_hr3] d_rep3 merge
+aorr2 [k_rep2 d_hr2] d_rep2 merge
+aorr1 [k_rep1 d_hr1] d_rep1 merge
+aorr0 [k_rep0 d_hr0] d_rep0 merge
+aorrst [k_rep_rst d_hrst] d_rep_rst flip
+aorchop [k_chop d_hchop] d_chop merge
+aorinen [k_inen d_hinen] d_inen merge
+aorstrobe [k_strobe d_hstrobe] d_strobe merge
 aordone [k_done d_low] d_done merge
 aout [d_core5 d_core4 d_core3 d_core2 d_core1 d_core0 d_rep5 d_rep4 d_rep3 d_rep2 d_rep1 d_rep0
 + d_rep_rst d_chop d_inen d_strobe d_done]
@@ -101,5 +115,6 @@ aout [d_core5 d_core4 d_core3 d_core2 d_core1 d_core0 d_rep5 d_rep4 d_rep3 d_rep
 
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model merge d_or(rise_delay=10p fall_delay=10p input_load=1f)
+.model flip d_xor(rise_delay=10p fall_delay=10p input_load=1f)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
 + t_rise={edge} t_fall={edge})
