@@ -46,6 +46,9 @@ OTHER_TERMS = ("ramp", "core")
 # window of the replica ramp in clock periods
 RAMP_PERIODS = 2
 
+# bench resistor that holds each replica output for the AC analyses (rhp, rhn)
+HOLD_RESISTANCE = 100e3
+
 
 #------------------------------------------------------------------------------
 # Files
@@ -246,6 +249,8 @@ def error_terms(*, f_notch, period, admittance, frequency, vth, vin, offset, v_c
     if min(c1, c2, c_replica) <= 0 or g_replica <= 0:
         raise DataError("node capacitance or replica Gm not positive")
     c_core = math.sqrt(c1 * c2)
+    g_out = 2 * even_fit(2 * np.pi * frequency, admittance[:, REPLICA, REPLICA].real) \
+        - 1 / HOLD_RESISTANCE
 
     # Replica charge at the strobe, (V + Vth) C, which the two trials share
     # to within the unit's own mismatch, gives the unit and the crossing.
@@ -280,6 +285,7 @@ def error_terms(*, f_notch, period, admittance, frequency, vth, vin, offset, v_c
         "c2_ff": c2 * 1e15,
         "crep_ff": c_replica * 1e15,
         "unit_ff": unit * 1e15,
+        "grep_out_us": g_out * 1e6,
         "crossing": crossing,
         "vth_mv": vth * 1e3,
         "vin_mv": vin * 1e3,
@@ -370,6 +376,15 @@ def read_figures(path):
     return figures
 
 
+def run_clock(deck):
+    """Clock frequency of a run, from the parameter line that signoff writes."""
+    if Path(deck).is_file():
+        match = re.search(r"^\.param fclk=(\S+)$", Path(deck).read_text(), re.MULTILINE)
+        if match:
+            return float(match.group(1))
+    raise DataError(f"{deck}: no fclk parameter")
+
+
 def collect(run):
     """Samples of the accuracy and notch benches under a `signoff sim --out` folder."""
     corners = {}
@@ -386,7 +401,11 @@ def collect(run):
             entry = corners.setdefault(key, {}).setdefault(sample, {})
             figures = read_figures(folder / "run.log")
             if bench == "accuracy":
-                entry["accuracy"] = read_figures(folder / "post.log")
+                try:
+                    entry["accuracy"] = accuracy_figures(folder, run_clock(folder / "run.sp"))
+                except DataError as error:
+                    entry["accuracy"] = {}
+                    entry["failure"] = str(error)
                 entry["accuracy_code"] = figures.get("code_found")
             else:
                 entry["notch"] = read_figures(folder / "post.log")
@@ -535,7 +554,9 @@ def table(run, command):
             sample = samples[number]
             row = sample.get("accuracy", {})
             if "error_pct" not in row:
-                out.append(f"| {number} | | | | no result | | | | | | | | | | {same_draw(sample)} |")
+                reason = sample.get("failure", "no run")
+                out.append(f"| {number} | | | | no result ({reason}) | | | | | | | | | | "
+                           f"{same_draw(sample)} |")
                 continue
             cells = [f"{row['code']:.0f}", f"{row['fnotch_mhz']:.4f}", f"{row['rej_10m_db']:.1f}",
                      f"{row['error_pct']:+.3f}"]
