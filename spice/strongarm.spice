@@ -24,9 +24,18 @@ xck2p ck   ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=
 * input pair and tail
 * tail is a switch, not a current source
 xtail tail ck  vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 60 um2 a device for 0.61 mV of pair offset (sigma), short L for gm
-xin1  dp   inp tail vss sky130_fd_pr__nfet_01v8 w=40  l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
-xin2  dn   inn tail vss sky130_fd_pr__nfet_01v8 w=40  l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 60 um2 a side, four 10/1.5 fingers as the core's dummy draws them, short L for
+* gm. More pair area did not lower the offset (cmp_offset bench, tt, 1.62 V, 20
+* samples: 0.61 mV sigma as one 40/1.5 device, 0.60 mV with 120 um2 at L=1.5, 0.65 mV at L=3,
+* 0.82 mV with the same area at L=0.75), so the pair is not its largest share.
+xin10  dp   inp tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin11  dp   inp tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin12  dp   inp tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin13  dp   inp tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin20  dn   inn tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin21  dn   inn tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin22  dn   inn tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xin23  dn   inn tail vss sky130_fd_pr__nfet_01v8 w=10  l=1.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * regenerative pair
 * 4 um2 a device keeps the latch share of the offset near 0.3 mV

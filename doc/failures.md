@@ -272,6 +272,62 @@ unmet carry their attempts here, numbered.
   a chop charge of the wrong sign each fail at least one test. tests/test_meas.py and
   tests/test_records.py compare no figure below 1e-9 and were left as they are.
 
+### F36. Multi-finger devices read by the kit as other devices (R4-1)
+- Seen (review of stages 2 and 3, notch bench with 20 seeded samples at slow, 1.62 V, core
+  extracted, commit 7ee86bc): in sample 14 node 1 sat at 1.52 and 1.20 V, a common mode of
+  1.36 V against vcm at 0.81 V, from power-up through calibration. The g13 CMFB tails, written
+  as one w=4.4 nf=2 line, carried 72 and 15 uA in place of 5 uA, its cmc sat at 0.38 V, every
+  trim was on, and the sample lost 2.61 dB of gain at 1 MHz.
+- Cause: the kit picks its bin and its corner shift from the w and nf of each line, so a
+  w=4.4 l=0.75 nf=2 nfet is not two w=2.2 fingers. As ngspice reads the kit it carries 11.4
+  times the current of the two fingers at ss and -40 C. Magic extracts one device a finger, so
+  the drawn core was simulated as drawn, and only the schematic cells were wrong.
+- Fix (commit 168d0fe): every multi-finger transistor in spice/ is written as nf=1 instances,
+  one a finger, each with its own junction areas, and the replica was trimmed again to the
+  extracted core. The comparator's input pair and the core's comparator dummy follow in stage
+  4 (four 10/1.5 fingers a side and the dummy's tail switch as its two drawn fingers). The new
+  form of slow sample 14 is given under Outcome.
+
+### F37. Calibrated notch spread over mismatch at every corner (rows fnotch_sigma, rej_10m_33)
+- Seen (review of stages 2 and 3, 20 seeded samples a corner at 1.62 V, core extracted, old
+  device form): sigma 1.25 % at slow and 0.68 % at fast; at tt over 40 samples 0.78 % (F15).
+  The rows ask for at most 0.5 % at every corner and 33 dB at 10.000 MHz in every sample.
+- Analysis: the calibration picks a whole code, so the notch carries the rounding of the
+  replica's crossing onto a code step of 1.4 % of frequency at nominal (architecture, section
+  3), about 0.4 % a sigma (the step over the square root of 12). The comparator's offset adds about 0.23 % a sigma at 1.62 V (0.61 mV in the
+  cmp_offset bench against a Vth near 260 mV, section 6.2). These two alone give 0.46 %, so
+  the unit Gm, node and ladder terms would have to fit in about 0.19 % together. The step is
+  set by the specification's binary array.
+- Attempt 1, tail mirrors four times the area (every vbn mirror 4.4/1.5 in place of 2.2/0.75).
+  The unit_mm bench (two units on one bias, tt, 1.62 V, 20 seeded samples, schematic) gave a
+  Gm difference of 0.25 % a sigma against 0.48 %. The notch bench (`signoff sim
+  signoff/notch.toml notch --corner tt,slow,fast --samples 0`, core extracted, 2026-12-25)
+  then lost depth at slow, 33.3 dB against 42.1 dB, and 31.0 dB at slow and 1.55 V with
+  rej_10m 30.4 dB there; the notch moved to 9.851 MHz at tt and 9.855 MHz at fast (9.930 and
+  9.926 MHz before). The accuracy bench read a ramp term of -1.57 % at tt and -1.62 % at fast.
+  The tails' drain capacitance sits at the two ends of the degeneration resistor and shunts it,
+  which gives the unit phase lead (unit_mm: 0.4 degree more at 10 MHz and tt) and more of it at
+  slow, where the resistor is high. Not kept. The accuracy bench at slow did not finish within
+  its 90 minutes: its operating point fell back to the transient, since the node map had been
+  taken from the other sizing.
+- Attempt 2, tail mirrors twice the area (2.2/1.5, the same drain as before). Same notch
+  command: depth at slow 37.9 dB against 42.1 dB (36.1 dB at 1.55 V), the notch at 9.861,
+  9.978 and 9.877 MHz at tt, slow and fast. The block figures gain about a factor 1.4 in Gm
+  match, the depth at slow loses 4.2 dB and the 40 dB aim there. Not kept; no mismatch set
+  was run with it.
+- Attempt 3, the comparator (cmp_offset bench: threshold search with its kickback on a
+  floating 1.9 pF node, tt, 1.62 V, 20 seeded samples, schematic, 2026-12-25). Offset sigma:
+  0.61 mV with the pair as one 40/1.5 device a side (60 um2), 0.60 mV with four 20/1.5 fingers
+  (120 um2), 0.65 mV with four 10/3 fingers (120 um2), 0.82 mV with four 20/0.75 fingers (60
+  um2 at four times the W/L) and 0.81 mV with the latch pairs at four times their area (two
+  8/1 fingers each). The input pair's area does not set the offset, so the comparator's term
+  stays near 0.26 %. The pair is kept at 60 um2, written as the four 10/1.5 fingers a side
+  that the core's dummy draws.
+- Outcome: the sizing stays as before stage 4, and the rows stay pending with their figures
+  from the whole CI run. Centring slow on its rounding point was not tried: it needs the
+  corner-dependent ramp term (-1.38 % at tt and +0.42 % at slow before stage 4) taken out of
+  the replica first.
+
 ## Power-up harness and benches
 
 ### F7. Reference current source at 0 V supply

@@ -63,7 +63,7 @@ its outputs held through 100 kohm.
 
 ## 2. Model against the transistors
 
-The command bench `model` (`python3 -m meas.model`) runs the block decks of section 1 and writes
+The command bench `model` (`build/venv/bin/python -m meas.model`) runs the block decks of section 1 and writes
 the parameter file. It then runs three transistor references, each in its own deck:
 `benches/model_replica.sp` (one window of the replica at code 24), `benches/model_ip.sp` (the
 filter AC of the whole IP at seven codes, from the operating point that `benches/model_op.sp`
