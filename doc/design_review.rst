@@ -219,9 +219,9 @@ came out of it. R4-1, R4-2 and R4-4 are fixed in stage 4, and R4-3 in stage 5.
        apart term by term inside each sample's own run, and its largest terms are sized for
        matching.
      - Rows rej_10m_mm, gain_1m_mm, gain_50m_mm and node_cm_mm (20 samples at every corner,
-       1.62 V), fnotch_sigma and rej_10m_33 for the accuracy budget; `make mismatch` with 40
-       samples at every corner (Mismatch runs); `make accuracy` for the term table (Calibration
-       accuracy)
+       1.62 V), fnotch_sigma and rej_10m_33 for the accuracy budget (pending, failure note
+       F37); `make mismatch` with 40 samples at every corner and `make accuracy` for the term
+       table, both not yet run on the stage 4 sources
    * - R4-3
      - A tracking step that switches many units on dumps the charge of their floating bottom
        plates into nodes 1 and 2. At fast, with a 75 mV peak tone at 10.39 MHz, code 32 to 31
@@ -280,7 +280,8 @@ cover belongs to a later stage are marked so.
      - High
      - The comparator pair joins the levers, and each term is read inside the sample's own
        run.
-     - `make accuracy` (Calibration accuracy); rows fnotch_sigma and rej_10m_33
+     - `make accuracy` (not yet run on the stage 4 sources); rows fnotch_sigma and
+       rej_10m_33, pending (failure note F37)
    * - P6-4
      - Forty more samples at slow and at fast add 80 notch runs, about 12 minutes of CI.
      - Medium

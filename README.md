@@ -136,12 +136,24 @@ every array) caught by LVS. The layout is drawn by layout/core.tcl with Magic's 
 generators (`make layout`), and its picture is doc/core_layout.png (`make layout-png`).
 
 The crossing corners (slow against fast transistors, supplies and passives crossed) ran once
-outside CI with `make crossings`. Every row of the notch, hd3, cmfb and startup benches was
-met at all six, with the notch at 9.84 to 10.11 MHz. Their figures and the margins left are
-in Crossing runs, sections 2 and 3.
+outside CI, on 2026-12-24 with `make crossings JOBS=6` on the sources of commit 5b616e8, before
+the devices were written as drawn in stage 4 (Crossing runs, section 1). In that run every row
+of the notch, hd3, cmfb and startup benches was met at all six, with the notch at 9.84 to
+10.11 MHz; its figures and the margins left are in Crossing runs, sections 2 and 3. The
+crossing corners have not been run on the stage 4 sources, nor the track and drift benches at
+them.
 
-The whole CI run took 22 minutes 11 seconds on 8 cores. One notch run takes about 60 s of CPU
-alone (the tt run and its 1.55 V point took 120 s on one core with `signoff sim --samples 0
+The whole CI run took 22 minutes 11 seconds on 8 cores. The table above is that of commit
+21cdd98, before stage 4. The whole CI run of commit 7222178 (stage 4 in progress, `bash .ci/run`
+on a clean clone, 2026-12-25, core extracted) ended SIGNOFF FAIL after 134 minutes on 8 cores,
+on a machine about five times slower (a notch run about 6 minutes beside seven others): the
+mismatch rows at slow missed (rej_10m_mm 18.9 dB in sample 17, gain_1m_mm -2.05 dB and
+gain_50m_mm -2.00 dB in sample 6, where node 3 sits 106 mV below vcm), track_walk and
+track_hold missed at slow, and the drift benches ran over their time-out at tt (drift_cold also at fast). Over 20 samples
+at 1.62 V the calibrated notch had a mean of 9.962 MHz and a sigma of 0.91 % at tt, 10.087 MHz
+and 2.08 % at slow, and 9.901 MHz and 0.73 % at fast. Each of these stands on the pending list
+with its failure note (Design failures, F37 to F40). On the machine of the earlier run one
+notch run took about 60 s of CPU alone (the tt run and its 1.55 V point took 120 s on one core with `signoff sim --samples 0
 -j 1`), and about 71 s with seven others beside it. The model rows compare the
 real-number model with the transistor AC of the whole IP at seven codes, and its parameters come
 from block runs at the same corner (Real-number model of the notch filter, sections 1 and 2).

@@ -285,8 +285,11 @@ unmet carry their attempts here, numbered.
 - Fix (commit 168d0fe): every multi-finger transistor in spice/ is written as nf=1 instances,
   one a finger, each with its own junction areas, and the replica was trimmed again to the
   extracted core. The comparator's input pair and the core's comparator dummy follow in stage
-  4 (four 10/1.5 fingers a side and the dummy's tail switch as its two drawn fingers). The new
-  form of slow sample 14 is given under Outcome.
+  4 (four 10/1.5 fingers a side and the dummy's tail switch as its two drawn fingers).
+- Outcome (whole CI run of commit 7222178, `bash .ci/run` on a clean clone, 2026-12-25, core
+  extracted): slow sample 14 calibrates to code 14 and 9.911 MHz, with its largest node common
+  mode 33 mV from vcm and -0.41 dB at 1 MHz. The CMFB tail currents of that sample were not
+  read in this run. Other samples still lose common mode on node 3 (F38).
 
 ### F37. Calibrated notch spread over mismatch at every corner (rows fnotch_sigma, rej_10m_33)
 - Seen (review of stages 2 and 3, 20 seeded samples a corner at 1.62 V, core extracted, old
@@ -323,10 +326,52 @@ unmet carry their attempts here, numbered.
   8/1 fingers each). The input pair's area does not set the offset, so the comparator's term
   stays near 0.26 %. The pair is kept at 60 um2, written as the four 10/1.5 fingers a side
   that the core's dummy draws.
-- Outcome: the sizing stays as before stage 4, and the rows stay pending with their figures
-  from the whole CI run. Centring slow on its rounding point was not tried: it needs the
+- Outcome: the sizing stays as before stage 4. The whole CI run of commit 7222178 (`bash
+  .ci/run` on a clean clone, 2026-12-25, core extracted, 20 seeded samples a corner at 1.62 V)
+  gave a sigma of 0.91 % at tt (first 20 samples; 1.07 % over all 40), 2.08 % at slow and
+  0.73 % at fast, so fnotch_sigma and rej_10m_33 stay pending. Slow is widened by samples 6 and
+  17 (F38). Centring slow on its rounding point was not tried: it needs the
   corner-dependent ramp term (-1.38 % at tt and +0.42 % at slow before stage 4) taken out of
   the replica first.
+
+### F38. Output common mode pulled by the mismatch of three CMFB loops (rows rej_10m_mm, gain_1m_mm, gain_50m_mm)
+- Seen (whole CI run of commit 7222178, 2026-12-25, core extracted, 1.62 V): slow sample 17
+  calibrates to code 13 like its neighbours but lands at 10.859 MHz with 18.9 dB at 10.000
+  MHz; its notch at the mid code before calibration is 8.34 MHz against 7.72 to 7.97 MHz for
+  samples 1, 6, 14 and 15, and its largest node common mode is 103 mV from vcm. Slow sample 6
+  loses 2.05 dB at 1 MHz and 2.00 dB at 50 MHz with 106 mV of common mode; the same sample
+  keeps the largest common mode at tt (106 mV, -0.68 dB) and at fast (99 mV). Slow sample 1
+  keeps 27.9 dB at 10.316 MHz.
+- Read: the operating point of the AC analysis of slow sample 6, in a copy of that run's deck
+  (its folder `spec/notch/slow_vdd_1.62_sample_6`) with the node common modes printed, puts
+  node 3 at -106 mV from vcm, node 1 at +29 mV, node 2 at -10 mV and the replica at -1 mV. The
+  cmc lines of the gm cells were asked for in a second copy, and ngspice printed none of them,
+  so they are not read yet.
+- Cause, not yet confirmed by a run: node 3 is driven by g31, g33 and gin, and each of the
+  three cells closes its own CMFB on it (spice/biquad.spice, spice/gm3.spice). Three loops
+  with their own offsets cannot all be met on one node, so mismatch decides which of them
+  holds it and by how much the others pull their cmc away, and the output common mode and the
+  Gm of those cells move with it.
+- Fix: not made in stage 4. The next step is to read the three cmc lines in sample 6 and, if
+  they confirm it, to close one loop on node 3 that drives the cmc of all three cells.
+
+### F39. Tracking steps at constant temperature at slow (rows track_walk, track_hold)
+- Seen (whole CI run of commit 7222178, 2026-12-25): at slow the track bench started from code
+  14 and held 13, one step at constant temperature, and found two walk errors. Both rows were
+  met at every corner in the whole CI run of commit 21cdd98, before the devices were written
+  as drawn and the comparator pair as fingers.
+- Cause: not read yet. The notch bench at slow and 1.8 V calibrates to code 13, so the
+  replica's crossing lies near the boundary between codes 13 and 14 there.
+- Fix: none yet; the rows are pending.
+
+### F40. Drift benches over their time-out on a slower machine
+- Seen (whole CI run of commit 7222178, 2026-12-25): drift_cold at tt and fast and drift_hot at
+  tt gave no value, because ngspice had not finished after the bench's 20 minutes with
+  signoff's patience of 3 (60 minutes). The whole run took 134 minutes on 8 cores against 22
+  minutes for commit 21cdd98; a notch run took about 6 minutes with seven others beside it,
+  against about 71 s before, so the machine of this run was about five times slower.
+- Cause: the machine's speed; the decks are those that finished within their time-out before.
+- Fix: none in the decks; the rows are pending until a run on a machine of the usual speed.
 
 ## Power-up harness and benches
 
