@@ -334,7 +334,7 @@ unmet carry their attempts here, numbered.
   corner-dependent ramp term (-1.38 % at tt and +0.42 % at slow before stage 4) taken out of
   the replica first.
 
-### F38. Output common mode pulled by the mismatch of three CMFB loops (rows rej_10m_mm, gain_1m_mm, gain_50m_mm)
+### F38. Node common modes 100 mV off in some samples (rows rej_10m_mm, gain_1m_mm, gain_50m_mm)
 - Seen (whole CI run of commit 7222178, 2026-12-25, core extracted, 1.62 V): slow sample 17
   calibrates to code 13 like its neighbours but lands at 10.859 MHz with 18.9 dB at 10.000
   MHz; its notch at the mid code before calibration is 8.34 MHz against 7.72 to 7.97 MHz for
@@ -342,18 +342,29 @@ unmet carry their attempts here, numbered.
   loses 2.05 dB at 1 MHz and 2.00 dB at 50 MHz with 106 mV of common mode; the same sample
   keeps the largest common mode at tt (106 mV, -0.68 dB) and at fast (99 mV). Slow sample 1
   keeps 27.9 dB at 10.316 MHz.
-- Read: the operating point of the AC analysis of slow sample 6, in a copy of that run's deck
-  (its folder `spec/notch/slow_vdd_1.62_sample_6`) with the node common modes printed, puts
-  node 3 at -106 mV from vcm, node 1 at +29 mV, node 2 at -10 mV and the replica at -1 mV. The
-  cmc lines of the gm cells were asked for in a second copy, and ngspice printed none of them,
-  so they are not read yet.
-- Cause, not yet confirmed by a run: node 3 is driven by g31, g33 and gin, and each of the
-  three cells closes its own CMFB on it (spice/biquad.spice, spice/gm3.spice). Three loops
-  with their own offsets cannot all be met on one node, so mismatch decides which of them
-  holds it and by how much the others pull their cmc away, and the output common mode and the
-  Gm of those cells move with it.
-- Fix: not made in stage 4. The next step is to read the three cmc lines in sample 6 and, if
-  they confirm it, to close one loop on node 3 that drives the cmc of all three cells.
+- Read: the operating point of the AC analysis, in copies of that run's decks (folders
+  `spec/notch/slow_vdd_1.62_sample_6` and `_17`) with the node common modes and the cmc lines
+  saved and printed, and in a copy of one of them with mismatch off:
+
+  | run | node 1 | node 2 | node 3 | replica | cmc of g31, g33, gin | cmc of g13 |
+  |---|---|---|---|---|---|---|
+  | slow, 1.62 V, no mismatch | -0.5 mV | -1.4 mV | -4.0 mV | -0.4 mV | 0.430, 0.430, 0.430 V | 0.430 V |
+  | slow sample 6 | +29 mV | -10 mV | -106 mV | -1 mV | 0.419, 0.414, 0.414 V | 0.431 V |
+  | slow sample 17 | +34 mV | -89 mV | -66 mV | 0 mV | 0.422, 0.423, 0.423 V | 0.452 V |
+
+- Cause, as far as read: node 3 is driven by g31, g33 and gin, each with its own CMFB on it,
+  but the three cmc lines sit together and within 16 mV of their level without mismatch, so
+  the loops neither fight to a rail nor run out of range. The node sits 100 mV off while its
+  cmc moves by about 15 mV: each loop carries little gain from the node to its cmc (by hand,
+  the degenerated sense pair, about 14 uS, into the 5 uA output diode gives about 0.15), so a
+  current imbalance of about 2 % between the vbn tails and the vbp loads moves the node by
+  about 100 mV. That the same sample is the worst at every corner points to a draw that every
+  cell shares, such as the bias cell's mirrors. The gain figure is an estimate by hand and the
+  shared draw is not read yet.
+- Fix: not made in stage 4. The next steps are to read the CMFB's gain from node to cmc and
+  the bias mirrors of sample 6, and then to raise the loop's gain to cmc (a diode that carries
+  less current than the sense pair, or a second stage) or the mirrors' match, keeping the
+  phase margin of the cmfb row.
 
 ### F39. Tracking steps at constant temperature at slow (rows track_walk, track_hold)
 - Seen (whole CI run of commit 7222178, 2026-12-25): at slow the track bench started from code
