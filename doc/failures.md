@@ -352,19 +352,20 @@ unmet carry their attempts here, numbered.
   | slow sample 6 | +29 mV | -10 mV | -106 mV | -1 mV | 0.419, 0.414, 0.414 V | 0.431 V |
   | slow sample 17 | +34 mV | -89 mV | -66 mV | 0 mV | 0.422, 0.423, 0.423 V | 0.452 V |
 
-- Cause, as far as read: node 3 is driven by g31, g33 and gin, each with its own CMFB on it,
+- Cause, not found yet: node 3 is driven by g31, g33 and gin, each with its own CMFB on it,
   but the three cmc lines sit together and within 16 mV of their level without mismatch, so
-  the loops neither fight to a rail nor run out of range. The node sits 100 mV off while its
-  cmc moves by about 15 mV: each loop carries little gain from the node to its cmc (by hand,
-  the degenerated sense pair, about 14 uS, into the 5 uA output diode gives about 0.15), so a
-  current imbalance of about 2 % between the vbn tails and the vbp loads moves the node by
-  about 100 mV. That the same sample is the worst at every corner points to a draw that every
-  cell shares, such as the bias cell's mirrors. The gain figure is an estimate by hand and the
-  shared draw is not read yet.
-- Fix: not made in stage 4. The next steps are to read the CMFB's gain from node to cmc and
-  the bias mirrors of sample 6, and then to raise the loop's gain to cmc (a diode that carries
-  less current than the sense pair, or a second stage) or the mirrors' match, keeping the
-  phase margin of the cmfb row.
+  the loops neither fight to a rail nor run out of range. A deck of g33 alone on the bias cell
+  (its input across its output as in the biquad, slow, 1.62 V, no mismatch, run by hand in
+  ngspice, 2026-12-25, not committed) drew 1 and 2 uA from each output: the common mode moved
+  by 11.5 mV a uA and cmc by 0.19 of that. At that gain, 106 mV on node 3 would need about 2.5
+  uA a side of imbalance in each of its eleven units (a tenth of a 25 uA tail), or a CMFB
+  offset ten times the few mV that its sense pair and degeneration should give, and the cmc
+  lines would have moved by about 20 mV, not 13 to 16 mV. Neither a plain current imbalance
+  nor a plain CMFB offset fits these readings, so the cause is still open. That the same
+  sample is the worst at every corner points to a draw shared by many devices.
+- Fix: not made in stage 4. The next step is to read, inside the run of sample 6, the sense
+  and reference currents of each CMFB and the tail and load currents of each unit on node 3,
+  so that the device whose draw moves the node is found before anything is resized.
 
 ### F39. Tracking steps at constant temperature at slow (rows track_walk, track_hold)
 - Seen (whole CI run of commit 7222178, 2026-12-25): at slow the track bench started from code
