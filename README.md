@@ -148,7 +148,7 @@ The whole CI run took 22 minutes 11 seconds on 8 cores. The table above is that 
 on a clean clone, 2026-12-25, core extracted) ended SIGNOFF FAIL after 134 minutes on 8 cores,
 on a machine about five times slower (a notch run about 6 minutes beside seven others): the
 mismatch rows at slow missed (rej_10m_mm 18.9 dB in sample 17, gain_1m_mm -2.05 dB and
-gain_50m_mm -2.00 dB in sample 6, where node 3 sits 106 mV below vcm), track_walk and
+gain_50m_mm -2.00 dB in sample 6, where node 3 sits 106 mV below vcm because a draw in the bias cell sets vbp 6.3 mV high), track_walk and
 track_hold missed at slow, and the drift benches ran over their time-out at tt (drift_cold also at fast). Over 20 samples
 at 1.62 V the calibrated notch had a mean of 9.962 MHz and a sigma of 0.91 % at tt, 10.087 MHz
 and 2.08 % at slow, and 9.901 MHz and 0.73 % at fast. Each of these stands on the pending list

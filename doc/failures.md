@@ -334,7 +334,7 @@ unmet carry their attempts here, numbered.
   corner-dependent ramp term (-1.38 % at tt and +0.42 % at slow before stage 4) taken out of
   the replica first.
 
-### F38. Node common modes 100 mV off in some samples (rows rej_10m_mm, gain_1m_mm, gain_50m_mm)
+### F38. Node common modes 100 mV off in some samples, through the bias cell's vbp (rows rej_10m_mm, gain_1m_mm, gain_50m_mm)
 - Seen (whole CI run of commit 7222178, 2026-12-25, core extracted, 1.62 V): slow sample 17
   calibrates to code 13 like its neighbours but lands at 10.859 MHz with 18.9 dB at 10.000
   MHz; its notch at the mid code before calibration is 8.34 MHz against 7.72 to 7.97 MHz for
@@ -352,20 +352,28 @@ unmet carry their attempts here, numbered.
   | slow sample 6 | +29 mV | -10 mV | -106 mV | -1 mV | 0.419, 0.414, 0.414 V | 0.431 V |
   | slow sample 17 | +34 mV | -89 mV | -66 mV | 0 mV | 0.422, 0.423, 0.423 V | 0.452 V |
 
-- Cause, not found yet: node 3 is driven by g31, g33 and gin, each with its own CMFB on it,
-  but the three cmc lines sit together and within 16 mV of their level without mismatch, so
-  the loops neither fight to a rail nor run out of range. A deck of g33 alone on the bias cell
-  (its input across its output as in the biquad, slow, 1.62 V, no mismatch, run by hand in
-  ngspice, 2026-12-25, not committed) drew 1 and 2 uA from each output: the common mode moved
-  by 11.5 mV a uA and cmc by 0.19 of that. At that gain, 106 mV on node 3 would need about 2.5
-  uA a side of imbalance in each of its eleven units (a tenth of a 25 uA tail), or a CMFB
-  offset ten times the few mV that its sense pair and degeneration should give, and the cmc
-  lines would have moved by about 20 mV, not 13 to 16 mV. Neither a plain current imbalance
-  nor a plain CMFB offset fits these readings, so the cause is still open. That the same
-  sample is the worst at every corner points to a draw shared by many devices.
-- Fix: not made in stage 4. The next step is to read, inside the run of sample 6, the sense
-  and reference currents of each CMFB and the tail and load currents of each unit on node 3,
-  so that the device whose draw moves the node is found before anything is resized.
+- Cause, as far as read: a third copy of the sample 6 deck and of the deck with mismatch off
+  saved the bias lines, the nodes of the three CMFBs on node 3 and the tail and load nodes of
+  their eleven units at the same operating point. In sample 6 vbp sits at 436.8 mV against
+  430.5 mV without mismatch (vbn 725.9 against 726.0 mV). Every fixed pmos load of every unit
+  hangs on vbp, so at a gm/Id near 15 (by hand) each load carries about a tenth less current than its
+  tail sinks. The CMFBs see the whole offset: their sense sources sit about 60 mV below their
+  reference sources, against 1.5 mV without mismatch. The output falls until the tails of
+  g33, whose input is node 3, drop from 153 to 72 to 76 mV and leave saturation. A deck of g33
+  alone on the bias cell (its input across its output as in the biquad, slow, 1.62 V, no
+  mismatch, run by hand in ngspice, 2026-12-25, not committed) drew 1 and 2 uA from each
+  output. The common mode moved by 11.5 mV a uA and cmc by 0.19 of that, so the three loops
+  on node 3 hold about 2.5 uA a side a unit with about 100 mV of error, which is what sample 6
+  shows. vbp is set in the bias cell by a half-unit replica, four 2.2/0.75 tail fingers into
+  two 6/0.5 load fingers (spice/bias.spice). A draw there is shared by all units, and the units'
+  own draws average out, which is why the same sample is the worst at every corner. The 4x
+  tail mirrors of F37, attempt 1, would have enlarged the replica's tails, but not its load
+  fingers.
+- Fix: not made in stage 4, because no whole run could follow it in this session. The next
+  step is to size the bias cell's load-gate replica for matching: its tail and load fingers at
+  many times their area, with the reference diode that sets vbn. The CMFB's gain to cmc or its
+  share of the load current should be raised only if that is not enough. After the change,
+  node_cm_mm and the gain rows at slow should be run again over the same samples.
 
 ### F39. Tracking steps at constant temperature at slow (rows track_walk, track_hold)
 - Seen (whole CI run of commit 7222178, 2026-12-25): at slow the track bench started from code
