@@ -148,22 +148,24 @@ The whole CI run took 22 minutes 11 seconds on 8 cores. The table above is that 
 on a clean clone, 2026-12-25, core extracted) ended SIGNOFF FAIL after 134 minutes on 8 cores,
 on a machine about five times slower (a notch run about 6 minutes beside seven others): the
 mismatch rows at slow missed (rej_10m_mm 18.9 dB in sample 17, gain_1m_mm -2.05 dB and
-gain_50m_mm -2.00 dB in sample 6, where node 3 sits 106 mV below vcm because a draw in the bias cell sets vbp 6.3 mV high), track_walk and
-track_hold missed at slow, and the drift benches ran over their time-out at tt (drift_cold also at fast). Over 20 samples
-at 1.62 V the calibrated notch had a mean of 9.962 MHz and a sigma of 0.91 % at tt, 10.087 MHz
-and 2.08 % at slow, and 9.901 MHz and 0.73 % at fast. Each of these stands on the pending list
-with its failure note (Design failures, F37 to F40). On the machine of the earlier run one
-notch run took about 60 s of CPU alone (the tt run and its 1.55 V point took 120 s on one core with `signoff sim --samples 0
--j 1`), and about 71 s with seven others beside it. The model rows compare the
-real-number model with the transistor AC of the whole IP at seven codes, and its parameters come
-from block runs at the same corner (Real-number model of the notch filter, sections 1 and 2).
-The controller's rows run in Icarus and in the kit's OpenROAD flow for sky130_fd_sc_hd at its
-slow and fast corners. One item stays on the pending list after three recorded attempts. The
+gain_50m_mm -2.00 dB in sample 6, where a draw in the bias cell sets vbp 6.3 mV high and node 3
+sits 106 mV below vcm), track_walk and track_hold missed at slow, and the drift benches ran over
+their time-out at tt (drift_cold also at fast). Over 20 samples at 1.62 V the calibrated notch
+had a mean of 9.962 MHz and a sigma of 0.91 % at tt, 10.087 MHz and 2.08 % at slow, and
+9.901 MHz and 0.73 % at fast. Each of these stands on the pending list with its failure note
+(Design failures, F37 to F40). On the machine of the earlier run one notch run took about 60 s
+of CPU alone (the tt run and its 1.55 V point took 120 s on one core with
+`signoff sim --samples 0 -j 1`), and about 71 s with seven others beside it. The model rows
+compare the real-number model with the transistor AC of the whole IP at seven codes, and its
+parameters come from block runs at the same corner (Real-number model of the notch filter,
+sections 1 and 2). The controller's rows run in Icarus and in the kit's OpenROAD flow for
+sky130_fd_sc_hd at its slow and fast corners. Of the pending rows, dc_convergence stands after
+three recorded attempts (F13), and fnotch_sigma and rej_10m_33 after the three of F37. The
 benches start the DC operating point from a map of node levels, and every corner run converges
-by Newton, but 17 of the 40 mismatch samples of the notch bench and the two spur samples at
-slow still converge only through ngspice's transient fallback. The replica is not drawn, so the
-wiring of its node and of its arrays' bottom plates is an estimate that stands for a copy of
-the core's.
+by Newton, but 17 of the 40 mismatch samples of the notch bench and the two spur samples at slow
+still converge only through ngspice's transient fallback. The replica is not drawn, so the
+wiring of its node and of its arrays' bottom plates is an estimate that stands for a copy of the
+core's.
 
 ## 4. Use
 
