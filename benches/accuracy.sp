@@ -70,7 +70,11 @@ save rst_n done core5 core4 core3 core2 core1 core0 outp outn inp inn
 + xdut.repp xdut.repn xdut.xcmp.ck cmp rep5 rep4 rep3 rep2 rep1 rep0
 + xdut.vthp xdut.vinp xdut.vinn xdut.vthn xdut.xfilter.n1p xdut.xfilter.n1n
 + xdut.xfilter.n2p xdut.xfilter.n2n xdut.xrep.gin_p xdut.xrep.gin_n
+* as in the notch bench (failure note F41)
+set xtrtol=7
 tran 0.5n $&t_stop 0 2n
+* the threshold search below keeps ngspice's own trtol of 1
+unset xtrtol
 
 *------------------------------------------------------------------------------
 * Calibration result

@@ -6,6 +6,8 @@ notch bench: power-up, calibration, then AC at the code found and at the mid cod
 .csparam supply={vdd}
 .csparam t_stop={trelease+62/fclk}
 .csparam t_clock={1/fclk}
+* 1 in a mismatch sample, where the kit's mismatch switch is on
+.csparam mismatch_on={MC_MM_SWITCH}
 
 * The calibration transient runs at reltol 1e-3, and both AC analyses return
 * to the project's 1e-4 before their operating points. Against 1e-4 for the
@@ -21,6 +23,12 @@ vsn sn vcm dc 0 ac -0.5
 .control
 save rst_n done core5 core4 core3 core2 core1 core0 outp outn inp inn vcm vdd
 + xdut.xfilter.n1p xdut.xfilter.n1n xdut.xfilter.n2p xdut.xfilter.n2n xdut.repp xdut.repn
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device (here the
+* controller) is present; xtrtol keeps its usual 7. At tt and slow the
+* transient took 114 and 118 s against 150 and 166 s, with the same code, the
+* same end of calibration and the node common modes within 0.04 mV (failure
+* note F41).
+set xtrtol=7
 tran 0.5n $&t_stop 0 2n
 
 *------------------------------------------------------------------------------
@@ -84,10 +92,22 @@ alter vhrst dc = $supply_v
 alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
 option reltol=1e-4
 
+* 200 points a decade: read again at every second point of the 46 sweeps of a
+* whole sign-off at 400, the notch moved by 42 Hz and the depth by 0.02 dB.
+* keepopinfo keeps the sweep's operating point as a plot of its own, so the
+* node common modes below are read from it: a separate op before the sweep
+* solved the same circuit again, and took about a tenth of the run at tt.
+option keepopinfo
+ac dec 200 100k 100Meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let h_real = real(h)
+let h_imag = imag(h)
+wrdata ac_found.txt h_real h_imag
+
 *------------------------------------------------------------------------------
 * Node common modes at the operating point of the AC analysis
 *------------------------------------------------------------------------------
-op
+setplot previous
 let reference = v(vcm)
 let cm1 = (v(xdut.xfilter.n1p) + v(xdut.xfilter.n1n)) / 2 - reference
 let cm2 = (v(xdut.xfilter.n2p) + v(xdut.xfilter.n2n)) / 2 - reference
@@ -102,24 +122,27 @@ echo "cm_ac_mv = $&cm_ac_mv"
 let node_cm_mv = max($cm_cal, cm_ac_mv)
 echo "node_cm_mv = $&node_cm_mv"
 
-* 200 points a decade: read again at every second point of the 46 sweeps of a
-* whole sign-off at 400, the notch moved by 42 Hz and the depth by 0.02 dB.
-ac dec 200 100k 100Meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let h_real = real(h)
-let h_imag = imag(h)
-wrdata ac_found.txt h_real h_imag
-
-alter vh5 dc = $supply_v
-alter vh4 dc = 0
-alter vh3 dc = 0
-alter vh2 dc = 0
-alter vh1 dc = 0
-alter vh0 dc = 0
-ac dec 200 100k 100Meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let h_real = real(h)
-let h_imag = imag(h)
-wrdata ac_mid.txt h_real h_imag
+*------------------------------------------------------------------------------
+* AC at the mid code, for the notch before calibration
+*------------------------------------------------------------------------------
+* Only the runs without mismatch give f_precal, an information row. A mismatch
+* sample leaves this sweep out and writes mid_code_skipped.txt in its place,
+* since its operating point took about 40 % of such a run where ngspice fell
+* back to its pseudo-transient (failure note F41).
+if mismatch_on eq 0
+  alter vh5 dc = $supply_v
+  alter vh4 dc = 0
+  alter vh3 dc = 0
+  alter vh2 dc = 0
+  alter vh1 dc = 0
+  alter vh0 dc = 0
+  ac dec 200 100k 100Meg
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let h_real = real(h)
+  let h_imag = imag(h)
+  wrdata ac_mid.txt h_real h_imag
+else
+  echo "the mid code sweep is left out in a mismatch sample" > mid_code_skipped.txt
+end
 .endc
 .end

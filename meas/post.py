@@ -34,9 +34,16 @@ def run_folder():
 
 
 def notch(folder):
+    """Figures of the notch bench; f_precal only where the mid code was swept.
+
+    A mismatch sample leaves the mid-code sweep out and says so in
+    mid_code_skipped.txt. A run with neither file is an error.
+    """
     figures = notch_figures(*read_complex(folder / "ac_found.txt"))
-    precal = notch_figures(*read_complex(folder / "ac_mid.txt"))
-    figures["f_precal_mhz"] = precal["fnotch_mhz"]
+    mid = folder / "ac_mid.txt"
+    if mid.exists() or not (folder / "mid_code_skipped.txt").exists():
+        precal = notch_figures(*read_complex(mid))
+        figures["f_precal_mhz"] = precal["fnotch_mhz"]
     return figures
 
 

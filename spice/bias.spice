@@ -20,18 +20,52 @@ xrefclmp  iref    iref   refsrc  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4    
 xlink     iref    vbn    vss  sky130_fd_pr__res_high_po w=1.41 l=1
 
 * load gate
-* One transconductor half at 10 uA with its load diode-connected through the
-* cascode, so the fixed loads carry 80 % of the tail current at every corner.
-xreptail0 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
-xreptail1 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
-xreptail2 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
-xreptail3 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
-xrepin    repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
-xrepcas   vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xreptop   vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
-* half the width of a 20 uA load for the whole 10 uA
+* Four transconductor halves at 10 uA each, 40 uA in all, with the load
+* diode-connected through the cascode, so the fixed loads carry 80 % of the
+* tail current at every corner. Every finger keeps the density of the units'
+* tails, pair, cascodes and loads. vbp is shared by every fixed load, so a
+* draw in this replica moves all of them at once and the CMFBs take it up
+* with little range (failure note F38): four times the area of one half
+* halves that draw's sigma, for 30 uA more.
+* sixteen tail fingers at 2.5 uA, as in the reference diode and every tail
+xreptail0  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail1  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail2  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail3  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail4  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail5  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail6  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail7  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail8  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail9  repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail10 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail11 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail12 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail13 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail14 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+xreptail15 repsrc  vbn    vss     vss  sky130_fd_pr__nfet_01v8     w=2.2  l=0.75  nf=1  ad=0.638  as=0.638  pd=4.98   ps=4.98
+* input replica, cascode and top: four fingers of each at 10 uA, the densities of a unit half
+xrepin0   repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+xrepin1   repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+xrepin2   repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+xrepin3   repcas  vcm    repsrc  vss  sky130_fd_pr__nfet_01v8_lvt w=6.4  l=0.5   nf=1  ad=1.856  as=1.856  pd=13.38  ps=13.38
+xrepcas0  vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrepcas1  vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrepcas2  vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrepcas3  vbp     vbnc   repcas  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.25  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xreptop0  vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
+xreptop1  vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
+xreptop2  vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
+xreptop3  vbp     vbpc   repload vdd  sky130_fd_pr__pfet_01v8_lvt w=12   l=0.75  nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58
+* eight load fingers at 5 uA, the density of the units' 20 uA loads
 xrepload0 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 xrepload1 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload2 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload3 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload4 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload5 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload6 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
+xrepload7 repload vbp    vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * p cascode gate
 * 10 uA, 12 times the cascode density, leaves about 0.3 V across the loads

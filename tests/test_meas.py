@@ -306,6 +306,25 @@ def test_post_fails_on_a_missing_sweep(tmp_path, monkeypatch):
     assert post.main(["post", "notch"]) == 1
 
 
+def test_post_notch_of_a_mismatch_sample_has_no_precal(tmp_path, monkeypatch, capsys):
+    frequency = sweep()
+    write_complex(tmp_path / "ac_found.txt", frequency, biquad(frequency, 10.1e6, 0.6, 60.0))
+    (tmp_path / "mid_code_skipped.txt").write_text("the mid code sweep is left out\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "notch"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"fnotch_mhz", "depth_db", "gain_1m_db", "gain_50m_db", "rej_10m_db"}
+
+
+def test_post_notch_fails_on_a_garbled_mid_sweep_beside_the_skip_note(tmp_path, monkeypatch):
+    frequency = sweep()
+    write_complex(tmp_path / "ac_found.txt", frequency, biquad(frequency, 10.1e6, 0.6, 60.0))
+    (tmp_path / "ac_mid.txt").write_text("0 garbage\n")
+    (tmp_path / "mid_code_skipped.txt").write_text("the mid code sweep is left out\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "notch"]) == 1
+
+
 def test_post_hd3_fails_on_a_garbled_record(tmp_path, monkeypatch):
     (tmp_path / "hd3_out.txt").write_text("0 0.9\n1e-9 0.91\n2e-9 garbage\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -393,6 +393,38 @@ unmet carry their attempts here, numbered.
 - Cause: the machine's speed; the decks are those that finished within their time-out before.
 - Fix: none in the decks; the rows are pending until a run on a machine of the usual speed.
 
+### F41. Whole CI over the CI's limit of 7200 s
+- Seen: the project's CI did not finish commit b65b42b within its 7200 s. The whole run of
+  commit 7222178 on a clean clone here took 134 minutes; of its 889 CPU-minutes of bench runs
+  (summed from the run folders' times) the 86 notch runs took 619, at 240 to 300 s each where
+  every operating point converged and 550 to 760 s where ngspice fell back to its
+  pseudo-transient, six times a run (17 of the 40 samples at tt and most samples at slow).
+- Cause: each notch run solved the operating point three times after the calibration (an op
+  for the node common modes, then one before each AC sweep), and with the XSPICE controller
+  present ngspice cuts the transient's trtol from 7 to 1. A run at tt on this machine, alone
+  (copy of `signoff sim` of the notch bench, `rusage` after each analysis): transient 130 s,
+  op 25 s, each sweep 26 s, nearly all of it in the operating points' gmin stepping.
+- Attempt 1, kept: the node common modes are read from the first sweep's own operating point
+  (`option keepopinfo`, `setplot previous`), so the separate op goes. At tt the run read the
+  same cm_ac_mv (4.78381 mV) and took 3 min 16 s against 3 min 44 s.
+- Attempt 2, not kept: the node map set again from the run's own levels at the end of the
+  calibration (each level a parameter, `alterparam` and `reset`), on copies of slow sample 1
+  and tt sample 22 of the run of 7222178. Both gave the same figures to every printed digit,
+  so the draw held across the reset, but both operating points still fell back (78 s and
+  160 s for the two sweeps at slow). With the exact levels of a converged op as the map, the
+  op at tt still needed true gmin stepping (13.5 s against 23.9 s), and also with a 1e-12
+  gshunt or 2000 iterations, as F13 found at slow.
+- Attempt 3, kept: the sweep at the mid code, which only the information row f_precal reads,
+  runs where there is no mismatch; a sample writes mid_code_skipped.txt in its place, and the
+  measurement script takes f_precal only from a run that swept it. 20 samples at slow
+  (`signoff sim ... --corner slow --at vdd=1.62 --samples 20 -j 7`, 2026-12-25) took 366 s a run
+  on average with seven others beside it, with at most two fallbacks a run.
+- Attempt 4, kept: `set xtrtol=7` before the calibration transient of the notch and accuracy
+  benches. Copies of the tt run and of the slow run at 1.62 V, six at once: 114 s against
+  150 s at tt and 118 s against 166 s at slow, the same codes (21, 13) and end of calibration,
+  node common modes within 0.04 mV. The tracking, drift, spur and hd3 benches keep trtol 1.
+- Outcome: the whole CI run after these changes is given below (F43).
+
 ## Power-up harness and benches
 
 ### F7. Reference current source at 0 V supply
