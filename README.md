@@ -143,29 +143,57 @@ of the notch, hd3, cmfb and startup benches was met at all six, with the notch a
 crossing corners have not been run on the stage 4 sources, nor the track and drift benches at
 them.
 
-The whole CI run took 22 minutes 11 seconds on 8 cores. The table above is that of commit
-21cdd98, before stage 4. The whole CI run of commit 7222178 (stage 4 in progress, `bash .ci/run`
-on a clean clone, 2026-12-25, core extracted) ended SIGNOFF FAIL after 134 minutes on 8 cores,
-on a machine about five times slower (a notch run about 6 minutes beside seven others): the
-mismatch rows at slow missed (rej_10m_mm 18.9 dB in sample 17, gain_1m_mm -2.05 dB and
-gain_50m_mm -2.00 dB in sample 6, where a draw in the bias cell sets vbp 6.3 mV high and node 3
-sits 106 mV below vcm), track_walk and track_hold missed at slow, and the drift benches ran over
-their time-out at tt (drift_cold also at fast). Over 20 samples at 1.62 V the calibrated notch
-had a mean of 9.962 MHz and a sigma of 0.91 % at tt, 10.087 MHz and 2.08 % at slow, and
-9.901 MHz and 0.73 % at fast. Each of these stands on the pending list with its failure note
-(Design failures, F37 to F40). On the machine of the earlier run one notch run took about 60 s
-of CPU alone (the tt run and its 1.55 V point took 120 s on one core with
-`signoff sim --samples 0 -j 1`), and about 71 s with seven others beside it. The model rows
-compare the real-number model with the transistor AC of the whole IP at seven codes, and its
-parameters come from block runs at the same corner (Real-number model of the notch filter,
-sections 1 and 2). The controller's rows run in Icarus and in the kit's OpenROAD flow for
-sky130_fd_sc_hd at its slow and fast corners. Of the pending rows, dc_convergence stands after
-three recorded attempts (F13), and fnotch_sigma and rej_10m_33 after the three of F37. The
-benches start the DC operating point from a map of node levels, and every corner run converges
-by Newton, but 17 of the 40 mismatch samples of the notch bench and the two spur samples at slow
-still converge only through ngspice's transient fallback. The replica is not drawn, so the
-wiring of its node and of its arrays' bottom plates is an estimate that stands for a copy of the
-core's.
+The whole CI run of commit 21cdd98 took 22 minutes 11 seconds on 8 cores, and the table above
+is that run's. Stage 4 has not yet been written into it. The whole CI run of commit a021506
+(stage 4, `bash .ci/run` on a clean clone with an empty HOME, 2026-12-25, core extracted)
+ended SIGNOFF PASS for core and SIGNOFF OPEN for notch after 112 minutes 26 seconds on 8 cores,
+on a machine about three times slower than that of the 22-minute run (a pure Python loop took
+3.2 s against 1.8 s there) and with the six drift runs of a `signoff sim` beside it for its
+last 38 minutes. Every binding row of the specification was met. Over 20 seeded samples at 1.62 V a
+corner, that run gives:
+
+| corner | calibrated notch, mean and sigma | worst rejection at 10.000 MHz | worst passband gain | largest node common mode |
+|---|---|---|---|---|
+| tt | 9.995 MHz, 0.81 % | 33.8 dB (sample 19, 9.842 MHz) | -0.37 dB at 1 MHz, -0.31 dB at 50 MHz (sample 11) | 66 mV (sample 15) |
+| slow | 10.191 MHz, 1.79 % | 21.5 dB (sample 15, 10.634 MHz) | -0.87 dB at 1 MHz, -0.92 dB at 50 MHz (sample 11) | 100 mV (sample 15) |
+| fast | 9.913 MHz, 0.80 % | 31.4 dB (sample 19, 9.794 MHz) | -0.31 dB at 1 MHz, -0.12 dB at 50 MHz (sample 11) | 53 mV (sample 15) |
+
+Over all 40 samples at tt the mean is 9.974 MHz, the sigma 0.80 % and the worst rejection
+31.8 dB (sample 25, 9.802 MHz). The passband and common-mode rows now hold in every sample,
+since the bias cell's load-gate replica is four times its old area (Design failures, F38).
+Still missed, and on the pending list with their figures: rej_10m_mm and rej_10m_33 at slow,
+fnotch_sigma (1.79 % at slow against 0.5 %), track_walk and track_hold at slow, where start-up
+decides its last bit on the edge of a code step (F39, F42), and the drift rows, whose walking
+runs stopped at the bench's 20-minute time-out (F40). The next commit gives the track bench 40
+minutes and the drift benches 60, and changes only that, the pending list and the docs after
+that run; no whole CI run followed it. The drift benches alone on those sources
+(`signoff sim signoff/notch.toml drift_cold drift_hot --corner tt,slow,fast --samples 0`,
+2026-12-25, core extracted) met every drift row but drift_cold_walk at fast, where the walk
+ends with a step to 46 and back to 45 (F43). Without mismatch the notch lands at 9.930, 10.148
+and 9.926 MHz at tt, slow and fast with depths of 53.7, 42.1 and 53.5 dB, power is 2.04 mW at
+tt, and node_match is 3.43 fF at worst. The model rows of that run, at tt, slow and fast:
+model_fnotch 0.015, 0.045 and 0.023 %; model_cal_fnotch 9.930, 9.995 and 9.926 MHz;
+model_cal_match 0.004, 1.51 and 0.004 % (at slow the model calibrates one code away from the
+transistors); core_gm_match 0.052, 0.083 and 0.051 %; ramp_match 0.138, 0.264 and 0.202 %. The
+notch samples were made cheaper for that run (F41): the node common modes come from the AC
+sweep's own operating point, a sample leaves out the mid-code sweep that only f_precal reads,
+and the calibration transient keeps ngspice's usual trtol of 7, which moved 5 of the 20 slow
+samples by one code. CI on 8 cores still takes far over 30 minutes on this machine.
+
+The model rows compare the real-number model with the transistor AC of the whole IP at seven
+codes, and its parameters come from block runs at the same corner (Real-number model of the
+notch filter, sections 1 and 2). The controller's rows run in Icarus and in the kit's
+OpenROAD flow for sky130_fd_sc_hd at its slow and fast corners. Of the pending rows,
+dc_convergence stands after three recorded attempts (F13), and fnotch_sigma and rej_10m_33
+after the three of F37. The benches start the DC operating point from a map of node levels,
+and every notch run without mismatch at 1.62 V and above converges without the fallback, but
+18 of the 40 samples at tt, 18 of the 20 at slow and one at fast still converge only through
+ngspice's transient fallback. The replica is not drawn, so the wiring of its node and of its
+arrays' bottom plates is an estimate that stands for a copy of the core's. Not run on the
+stage 4 sources: `make mismatch`, `make accuracy` (the accuracy bench ran only without
+mismatch, F39), `make crossings` with the track and drift benches at the crossing corners,
+`make plots` (the datasheet's tables and plots are those of commit 21cdd98) and
+`make model-records`.
 
 ## 4. Use
 

@@ -369,29 +369,61 @@ unmet carry their attempts here, numbered.
   own draws average out, which is why the same sample is the worst at every corner. The 4x
   tail mirrors of F37, attempt 1, would have enlarged the replica's tails, but not its load
   fingers.
-- Fix: not made in stage 4, because no whole run could follow it in this session. The next
-  step is to size the bias cell's load-gate replica for matching: its tail and load fingers at
-  many times their area, with the reference diode that sets vbn. The CMFB's gain to cmc or its
-  share of the load current should be raised only if that is not enough. After the change,
-  node_cm_mm and the gain rows at slow should be run again over the same samples.
+- Fix (2026-12-25): the load-gate replica in spice/bias.spice is four unit halves in place of
+  one: sixteen 2.2/0.75 tail fingers, four fingers each of the input, cascode and top devices,
+  and eight 6/0.5 load fingers, every finger at the density of the units' own, 40 uA in all
+  (30 uA more, about 54 uW at 1.8 V against 0.5 mW of margin on the power row). The reference
+  diode stays at four fingers: it takes the pin's 10 uA, and its draw moves vbn for the
+  replica's tails and the units' tails alike.
+- Outcome: the slow samples draw other values once the device list changes, so the samples
+  are not the same as before. Over 20 samples at slow and 1.62 V (`signoff sim
+  signoff/notch.toml notch --corner slow --at vdd=1.62 --samples 20 -j 7`, 2026-12-25, before
+  the trtol change of F41, core extracted as in sign-off, the other cells as schematics) the
+  largest node common mode is 100 mV (sample 15) and the worst passband gains -0.87 dB at
+  1 MHz and -0.92 dB at 50 MHz (sample 11), against 106 mV and -2.05 dB before. The notch
+  itself still spreads: mean 10.168 MHz, sigma 2.23 %, worst rejection at 10.000 MHz 21.5 dB
+  (sample 15 at 10.634 MHz, code 14), with samples 10, 11 and 15 above 10.5 MHz. That spread
+  is F37's and F39's, not the common mode's.
+  In the whole CI run of commit a021506 (same samples, trtol 7 as in F41) node_cm_mm,
+  gain_1m_mm and gain_50m_mm were met at every corner: largest common mode 66, 100 and 53 mV at
+  tt, slow and fast, worst gain -0.87 dB at 1 MHz and -0.92 dB at 50 MHz (slow sample 11); the
+  power row reads 2.04 mW at tt against 1.98 mW before.
 
 ### F39. Tracking steps at constant temperature at slow (rows track_walk, track_hold)
 - Seen (whole CI run of commit 7222178, 2026-12-25): at slow the track bench started from code
   14 and held 13, one step at constant temperature, and found two walk errors. Both rows were
   met at every corner in the whole CI run of commit 21cdd98, before the devices were written
   as drawn and the comparator pair as fingers.
-- Cause: not read yet. The notch bench at slow and 1.8 V calibrates to code 13, so the
-  replica's crossing lies near the boundary between codes 13 and 14 there.
-- Fix: none yet; the rows are pending.
+- Read (accuracy bench at slow without mismatch, `signoff sim mismatch/notch.toml accuracy
+  --corner slow --samples 0`, 2026-12-25, with the bias cell of F38): start-up takes code 13
+  and lands at 10.148 MHz, +1.47 %, and the bench puts the replica's crossing at 0.998 of the
+  code step, on the edge between codes 13 and 14, where code 14 would give about 10.01 MHz.
+  Its terms: gm +0.34 %, cap -0.45 %, rounding +0.73 %, design +0.42 %, ramp +0.42 %,
+  comparator and ladder near 0. At tt the ramp term is -1.38 % and the crossing 0.47 of a step
+  (9.930 MHz, code 21), at fast -1.29 % and 0.54 (9.926 MHz, code 35). So at slow start-up
+  decides its last bit on the edge of a step, and tracking, which compares codes 14 and 15 in
+  its own windows, can take the other side.
+- Cause, as far as read: the replica ramp at slow departs from its value at tt and fast by
+  about +1.8 %, a step and a quarter, which the ladder, set for tt and fast, cannot follow.
+  What in the ramp moves at slow (the window edges through the drivers, the settling of the
+  integrating unit, its output swing at 1.62 V and -40 C) is not read yet.
+- Fix: none kept. Moving the ladder to centre slow was tried and did not move slow (F42).
+  The rows stay pending.
 
 ### F40. Drift benches over their time-out on a slower machine
 - Seen (whole CI run of commit 7222178, 2026-12-25): drift_cold at tt and fast and drift_hot at
-  tt gave no value, because ngspice had not finished after the bench's 20 minutes with
-  signoff's patience of 3 (60 minutes). The whole run took 134 minutes on 8 cores against 22
-  minutes for commit 21cdd98; a notch run took about 6 minutes with seven others beside it,
+  tt gave no value, because ngspice had not finished within the bench's time-out. The whole
+  run took 134 minutes on 8 cores against 22 minutes for commit 21cdd98; a notch run took
+  about 6 minutes with seven others beside it,
   against about 71 s before, so the machine of this run was about five times slower.
 - Cause: the machine's speed; the decks are those that finished within their time-out before.
-- Fix: none in the decks; the rows are pending until a run on a machine of the usual speed.
+- Seen again (whole CI run of commit a021506 on a clean clone, 2026-12-25, eight runs at once,
+  a machine about three times slower than that of the 22-minute runs): the four drift runs
+  that walk (drift_cold at tt and fast, drift_hot at tt and slow) were stopped at 20 minutes,
+  and the track runs took 16 to 19 minutes. The bench's time-out is its `minutes`, 20, with no
+  patience set, not 60 minutes as read above.
+- Fix: the track bench takes 40 minutes and the two drift benches 60 (signoff/notch.toml);
+  the decks are unchanged.
 
 ### F41. Whole CI over the CI's limit of 7200 s
 - Seen: the project's CI did not finish commit b65b42b within its 7200 s. The whole run of
@@ -423,7 +455,45 @@ unmet carry their attempts here, numbered.
   benches. Copies of the tt run and of the slow run at 1.62 V, six at once: 114 s against
   150 s at tt and 118 s against 166 s at slow, the same codes (21, 13) and end of calibration,
   node common modes within 0.04 mV. The tracking, drift, spur and hd3 benches keep trtol 1.
-- Outcome: the whole CI run after these changes is given below (F43).
+- Outcome (whole CI run of commit a021506 on a clean clone, `bash .ci/run` with an empty HOME,
+  2026-12-25): a notch sample took 211 s of wall time on average at tt, 305 s at slow and
+  351 s at fast with seven other runs beside it, against 440 to 760 s in the run of 7222178.
+  The fallback came in 18 of the 40 samples at tt, 18 of 20 at slow and 1 of 20 at fast, once
+  or twice a run in place of six times. The whole run still took the time given in the README,
+  far over 30 minutes on this machine: the 86 notch runs, the track, drift, hd3 and spur runs
+  and the planted faults together hold about 8 cores for over an hour here.
+- Cost of attempt 4: at slow, 5 of the 20 samples (10, 12, 16, 17 and 19) found a code one unit
+  away from the same samples with trtol 1 (`signoff sim ... --samples 20`, before this change),
+  three of them one unit lower. Their last decision lies within the solver's error of the
+  threshold, as F39 reads for slow without mismatch; tt and slow without mismatch kept their
+  codes. The sample statistics at slow moved little (mean 10.191 against 10.168 MHz, sigma
+  1.79 against 2.23 %, worst rejection 21.5 dB in sample 15 either way).
+
+### F42. Centring slow on its rounding point with the ladder ratio
+- Seen: F39; the crossing of the replica at slow sits at 0.998 of the code step.
+- Attempt 1 (spice/refgen.spice at 18 1/2 units a side, Vth/Vin = 44/7, 0.38 % below
+  44.167/7; `signoff sim` of the notch bench at tt, slow and fast and of the accuracy bench at
+  slow and tt, 2026-12-25): tt and fast kept codes 21 and 35, and the crossing at tt moved from
+  0.47 to 0.75 of a step, as the ladder's quarter step predicts. Slow kept code 13 and
+  10.148 MHz; its crossing read 1.014 and its ramp term rose from +0.42 to +0.85 %, taking up
+  the whole change. At 1.55 V slow kept code 16.
+- Attempt 2 (18 2/3 units a side, 44.333/7, 0.38 % above; notch bench at the three corners):
+  the same codes at 1.62 V (21, 13, 35), and slow at 1.55 V moved from code 16 to 15.
+- Outcome: no ratio of the ladder moves slow onto code 14 while tt and fast keep their codes
+  near the middle of their steps, since slow's ramp departs from theirs by more than a step
+  and does not follow the ladder as the accuracy bench's linear terms assume. The ladder stays
+  at 44.167/7. Slow needs a fix of its own ramp (F39).
+
+### F43. Tracking settles with a step back and forth after cooling at fast (row drift_cold_walk)
+- Seen (`signoff sim signoff/notch.toml drift_cold drift_hot --corner tt,slow,fast --samples 0`,
+  2026-12-25, core extracted): at fast, after the die cools to -40 C, the core walks from code
+  35 to 45 one unit every 12 cycles, then steps to 46 at 10.1 us and back to 45 at 11.1 us; the
+  row counts 2 walk errors. The notch at the end is 9.983 MHz and every other drift row is met
+  at every corner (drift_cold 9.926 and 9.992 MHz at tt and slow, drift_hot 9.956, 10.018 and
+  9.926 MHz).
+- Cause: not read. The walk ends where the two decisions of a tracking pair fall on either side
+  of the threshold, as start-up does at slow (F39).
+- Fix: none yet; the row is pending.
 
 ## Power-up harness and benches
 
