@@ -191,7 +191,9 @@ and every notch run without mismatch at 1.62 V and above converges without the f
 ngspice's transient fallback. The replica is not drawn, so the wiring of its node and of its
 arrays' bottom plates is an estimate that stands for a copy of the core's. Not run on the
 stage 4 sources: `make mismatch`, `make accuracy` (the accuracy bench ran only without
-mismatch, F39), `make crossings` with the track and drift benches at the crossing corners,
+mismatch, F39; `make accuracy CORNERS=slow,tt SAMPLES=10` was started on 2026-12-25 and
+stopped after 25 minutes, its slow runs still in their port sweeps with every operating point
+falling back, so no table was written), `make crossings` with the track and drift benches at the crossing corners,
 `make plots` (the datasheet's tables and plots are those of commit 21cdd98) and
 `make model-records`.
 
