@@ -164,9 +164,9 @@ since the bias cell's load-gate replica is four times its old area (Design failu
 Still missed, and on the pending list with their figures: rej_10m_mm and rej_10m_33 at slow,
 fnotch_sigma (1.79 % at slow against 0.5 %), track_walk and track_hold at slow, where start-up
 decides its last bit on the edge of a code step (F39, F42), and the drift rows, whose walking
-runs stopped at the bench's 20-minute time-out (F40). The next commit gives the track bench 40
-minutes and the drift benches 60, and changes only that, the pending list and the docs after
-that run; no whole CI run followed it. The drift benches alone on those sources
+runs stopped at the bench's 20-minute time-out (F40). The commits after it give the track bench
+40 minutes and the drift benches 60 and otherwise change only the pending list and the docs;
+no whole CI run followed them. The drift benches alone on those sources
 (`signoff sim signoff/notch.toml drift_cold drift_hot --corner tt,slow,fast --samples 0`,
 2026-12-25, core extracted) met every drift row but drift_cold_walk at fast, where the walk
 ends with a step to 46 and back to 45 (F43). Without mismatch the notch lands at 9.930, 10.148
