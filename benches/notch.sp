@@ -9,7 +9,7 @@ notch bench: power-up, calibration, then AC at the code found and at the mid cod
 * 1 in a mismatch sample, where the kit's mismatch switch is on
 .csparam mismatch_on={MC_MM_SWITCH}
 
-* The calibration transient runs at reltol 1e-3, and both AC analyses return
+* The calibration transient runs at reltol 1e-3, and the AC analyses return
 * to the project's 1e-4 before their operating points. Against 1e-4 for the
 * whole run, 41 of the 43 runs at tt, slow, fast and the 40 samples found the
 * same code, and samples 24 and 33 found one unit less, their last decision
@@ -26,8 +26,9 @@ save rst_n done core5 core4 core3 core2 core1 core0 outp outn inp inn vcm vdd
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device (here the
 * controller) is present; xtrtol keeps its usual 7. At tt and slow the
 * transient took 114 and 118 s against 150 and 166 s, with the same code, the
-* same end of calibration and the node common modes within 0.04 mV (failure
-* note F41).
+* same end of calibration and the node common modes within 0.04 mV. Over 20
+* samples at slow, 5 found a code one unit away from trtol 1, their last
+* decision lying on the edge of a code step (failure notes F39, F41).
 set xtrtol=7
 tran 0.5n $&t_stop 0 2n
 
