@@ -212,6 +212,14 @@ exactly the typical clock frequency, reference current, source and load.
      - 150
      -
      - mVppd
+   * - Interferer at 10 MHz, at the input
+     -
+     -
+     - 150
+     - mVppd
+
+The rejection rows (depth and rej_10m) are small-signal figures. The notch moves with the level
+of the interferer, and one of 600 mVppd is rejected by less than 30 dB at the fast corner.
 
 The sign-off corners are tt (1.8 V, 27 °C), slow (ss, 1.62 V, −40 °C, high resistors and
 capacitors) and fast (ff, 1.98 V, 85 °C, low resistors and capacitors). Mismatch is a set of 40
@@ -720,11 +728,13 @@ cal_cycles, run S1).
 
 While track_en is high after start-up, the replica is measured in the background with the same
 four-cycle sequence, alternately at the core code and at the code above. The core steps by one
-unit when both decisions of a pair point the same way and holds when they differ, so a die at
-constant temperature leaves the core code still. The first decision after any change of the
-core code is void, because the switching of the core arrays disturbs the replica for longer than
-one reset cycle. One step therefore takes 12 cycles (600 ns), and a walk of 8 codes takes
-4.8 µs. The replica reaches the filter only through the shared bias, reference and supply, and
+unit when both decisions of a pair point the same way and holds when they differ. The dead band
+is that one code and no more, and device noise enters each decision. A die whose replica
+crossing lies close to a code edge therefore steps back and forth between the two adjacent
+codes even at constant temperature, and each step switches the core arrays. The first decision
+after any change of the core code is void, because the switching of the core arrays disturbs
+the replica for longer than one reset cycle. One step therefore takes 12 cycles (600 ns), and
+a walk of 8 codes takes 4.8 µs. The replica reaches the filter only through the shared bias, reference and supply, and
 the output spur that tracking makes is held by the row cal_spur.
 
 6.3 Modes
@@ -746,10 +756,13 @@ The controller has the modes listed below.
    * - Tracking
      - done high, track_en high, ovr_en low
      - The replica runs at the core code and the code above. The core steps by at most one
-       unit every 12 cycles and holds at constant temperature.
+       unit every 12 cycles. At constant temperature it holds its code, unless the replica
+       crossing lies close to a code edge, where noise steps it between the two adjacent codes.
    * - Hold
      - done high, track_en low, ovr_en low
-     - The core keeps its code, and the replica stays in precharge with no strobe.
+     - The core keeps its code, and the replica stays in precharge with no strobe. The notch
+       does not follow the die temperature, so a die calibrated at 27 °C and then held falls
+       below 30 dB of rejection at 85 °C and at −40 °C.
    * - Manual code
      - ovr_en high
      - core_code follows ovr_code within three cycles of ovr_en rising, and every tracking

@@ -19,8 +19,10 @@ StrongARM comparator, and a 6-bit SAR controller sets the code of the C1 and C2 
 w0 T = 2 pi. The core then holds its code in a register of its own while the replica keeps
 running in the background. Each tracking decision compares the replica at the core code and at
 the code above, and the core steps by one unit only when both point the same way, so the notch
-follows the die temperature and stands still when the temperature does. A manual code can drive
-the core for bring-up, and tracking walks on from it when it is released.
+follows the die temperature. Device noise enters each decision, so a die whose replica crossing
+lies close to a code edge steps back and forth between the two adjacent codes even at constant
+temperature. A manual code can drive the core for bring-up, and tracking walks on from it when
+it is released.
 
 ```
                +---------------------------- biquad ---------------------------+
@@ -161,12 +163,15 @@ corner, that run gives:
 Over all 40 samples at tt the mean is 9.974 MHz, the sigma 0.80 % and the worst rejection
 31.8 dB (sample 25, 9.802 MHz). The passband and common-mode rows now hold in every sample,
 since the bias cell's load-gate replica is four times its old area (Design failures, F38).
-Still missed, and on the pending list with their figures: rej_10m_mm and rej_10m_33 at slow,
-fnotch_sigma (1.79 % at slow against 0.5 %), track_walk and track_hold at slow, where start-up
-decides its last bit on the edge of a code step (F39, F42), and the drift rows, whose walking
-runs stopped at the bench's 20-minute time-out (F40). The commits after it give the track bench
-40 minutes and the drift benches 60 and otherwise change only the pending list and the docs;
-no whole CI run followed them. The drift benches alone on those sources
+Still missed, and on the pending list with their figures: rej_10m_mm at slow and in some dies at
+tt, rej_10m_33 at slow, fnotch_sigma (1.79 % at slow against 0.5 %), track_walk and track_hold
+at slow in the noiseless track bench, where start-up decides its last bit on the edge of a code
+step (F39, F42), and the drift rows, whose walking runs stopped at the bench's 20-minute
+time-out (F40). The samples run at tt and fast held 30 dB at 10.000 MHz, but the same spread
+between the core and the replica also leaves some dies at tt under 30 dB, and a die at tt and
+1.62 V was seen to fail. The commits after it give the track bench 40 minutes and the drift
+benches 60 and otherwise change only the pending list and the docs; no whole CI run followed
+them. The drift benches alone on those sources
 (`signoff sim signoff/notch.toml drift_cold drift_hot --corner tt,slow,fast --samples 0`,
 2026-12-25, core extracted) met every drift row but drift_cold_walk at fast, where the walk
 ends with a step to 46 and back to 45 (F43). Without mismatch the notch lands at 9.930, 10.148
