@@ -734,8 +734,8 @@ crossing lies close to a code edge therefore steps back and forth between the tw
 codes even at constant temperature, and each step switches the core arrays. The first decision
 after any change of the core code is void, because the switching of the core arrays disturbs
 the replica for longer than one reset cycle. One step therefore takes 12 cycles (600 ns), and
-a walk of 8 codes takes 4.8 µs. The replica reaches the filter only through the shared bias, reference and supply, and
-the output spur that tracking makes is held by the row cal_spur.
+a walk of 8 codes takes 4.8 µs. The replica reaches the filter only through the shared bias,
+reference and supply, and the output spur that tracking makes is held by the row cal_spur.
 
 6.3 Modes
 ---------
